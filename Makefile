@@ -1,0 +1,60 @@
+# ---------------------------------------------------------------------------
+# Makefile   Imari-lowpass tables, benches, sign-off and tests
+# ---------------------------------------------------------------------------
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/lpf.toml
+CORNER  ?= tt
+
+include gmid/gmid.mk
+
+.PHONY: all filter bench test signoff capacitors
+
+all: gmid
+
+# ---------------------------------------------------------------------------
+# Main job and tests
+# ---------------------------------------------------------------------------
+filter:
+	$(SIGNOFF) sim $(CONFIG) fullscale --corner tt
+	$(SIGNOFF) sim $(CONFIG) twotone --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+# One bench at one corner, e.g. make bench BENCH=loop CORNER=ss_cold
+bench:
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ---------------------------------------------------------------------------
+# Generated netlists
+# ---------------------------------------------------------------------------
+capacitors:
+	PYTHONPATH=. $(PYTHON) -m lpf.capacitors
+
+# ---------------------------------------------------------------------------
+# Design-review runs, recorded in doc/design_review.rst
+# ---------------------------------------------------------------------------
+REVIEW := review/review.toml
+
+.PHONY: review-r1 review-r2 review-r4 review-r5 review-r6
+
+review-r1:
+	$(SIGNOFF) sim $(REVIEW) fullscale_90 --corner tt
+
+review-r2:
+	$(SIGNOFF) sim $(REVIEW) load_shift --corner tt
+
+review-r4:
+	$(SIGNOFF) sim $(CONFIG) ota_dc --corner ss_cold
+	$(SIGNOFF) sim $(CONFIG) fullscale --corner ss_cold
+
+review-r5:
+	$(SIGNOFF) sim $(REVIEW) rate_coarse --corner tt
+	$(SIGNOFF) sim $(REVIEW) rate_fine --corner tt
+
+review-r6:
+	$(SIGNOFF) sim $(REVIEW) settling --corner ss_cold

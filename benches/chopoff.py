@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# chopoff.py   Production test pin with a known offset at int1
+# ---------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lpf import bench, ladder, netlist, spectrum
+
+KNOWN   = 5e-3               # V, in series with int1's OTA input
+LENGTH  = 0.5e-3
+CELLS   = [f"cells/lpf_int{k}.spice" for k in range(2, 6)] + ["cells/lpf_top.spice"]
+
+DECK = """* chopoff: chop_off asserted in chopper state {state}
+.include {header}
+.include {netlist}
+.include {int1}
+{includes}
+.include {root}/benches/harness.spice
+.param release = {{8.5*period}}
+.param assert  = {{release+{assert_periods}*period}}
+
+Vsource_p  source_p  0  {{common}}
+Vsource_n  source_n  0  {{common}}
+Vchop      chop_pad  0  PWL(0 0 {{assert}} 0 {{assert+5n}} {{vdd}})
+
+.options interp
+.tran {{period/16}} {{assert+{length}}}
+
+.control
+run
+wrdata chopoff_{state}.dat v(outp) v(outn) v(xfilter.cha) v(xfilter.chb)
+.endc
+.end
+"""
+
+
+def test_copy(folder):
+    """lpf_int1 with a known offset in series with its OTA's inp pin."""
+    text = Path("cells/lpf_int1.spice").read_text()
+    changed, count = re.subn(r"(?m)^Xota(\s+)sumn ", r"Xota\1sumn_test ", text)
+    if count != 1:
+        raise bench.BenchError("lpf_int1 has no single 'Xota sumn' line to insert the known offset")
+    changed = changed.replace(".ends lpf_int1", f"Vknown sumn_test sumn DC {KNOWN}\n.ends lpf_int1")
+    path = folder / "lpf_int1_offset.spice"
+    path.write_text(changed)
+    return path
+
+
+def run(folder, state, assert_periods, int1):
+    deck = folder / f"chopoff_{state}.sp"
+    deck.write_text(DECK.format(state=state, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                                int1=int1, includes="\n".join(f".include {Path(c).resolve()}" for c in CELLS),
+                                root=Path.cwd(), assert_periods=assert_periods, length=LENGTH))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"chopoff_{state}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b", done.stdout + done.stderr):
+        raise bench.BenchError(f"ngspice failed in state {state}; see chopoff_{state}.log")
+    return bench.read_wrdata(folder / f"chopoff_{state}.dat", 4)
+
+
+def main():
+    folder = bench.run_folder()
+    int1 = test_copy(folder)
+    coefficients = netlist.coefficients(netlist.read([os.environ["SIGNOFF_NETLIST"]]))
+    expected = ladder.offset_gain(coefficients, 1) * KNOWN
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    modes = bench.mode_list(coefficients)
+    ratios, frozen = [], 1
+    for state, assert_periods in (("a", 0.5), ("b", 1.5)):
+        times, columns = run(folder, state, assert_periods, int1)
+        settle = bench.RELEASE + (assert_periods + 2) * bench.PERIOD
+        after = times >= settle
+        cha, chb = columns[after, 2] > vdd / 2, columns[after, 3] > vdd / 2
+        held = bool(cha.all() and not chb.any())
+        frozen = min(frozen, int(held))
+
+        # The final value comes from a fit of DC and the ladder's own modes to
+        # the samples after the freeze, so the run can stop before it settles.
+        # The sign is kept: a chopper frozen in state B reads the offset inverted.
+        count = int((times[-1] - bench.RELEASE + bench.AHEAD) / bench.PERIOD + 1e-9)
+        samples = bench.ladder_samples(times, columns, count)
+        skip = int(np.ceil(assert_periods)) + 2
+        output = samples[skip:, 0] - samples[skip:, 1]
+        final = spectrum.fit_tones(output, ladder.CLOCK, 1000.0, 1, modes).dc
+        ratios.append(final / expected)
+        print(f"held_{state} = {int(held)}")
+        print(f"unchopped_{state}_mv = {final * 1e3:.3f}")
+
+    print(f"expected_mv = {expected * 1e3:.3f}")
+    print(f"frozen = {frozen}")
+    print(f"unchopped_ratio = {max(ratios, key=lambda ratio: abs(ratio - 1)):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.BenchError, netlist.NetlistError, ValueError, KeyError) as error:
+        print(f"Error: {error}")
+        sys.exit(1)

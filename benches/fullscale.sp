@@ -1,0 +1,32 @@
+* fullscale: 1 kHz at 1.4 Vpp differential output, 3 ms from release
+* ---------------------------------------------------------------------------
+* fullscale.sp   Full-scale sine through the whole filter
+* ---------------------------------------------------------------------------
+.include ../cells/lpf_int1.spice
+.include ../cells/lpf_int2.spice
+.include ../cells/lpf_int3.spice
+.include ../cells/lpf_int4.spice
+.include ../cells/lpf_int5.spice
+.include ../cells/lpf_top.spice
+.include harness.spice
+.param release = {8.5*period}
+
+* Sine starts at zero phase on the release edge, so the ladder rings least.
+.param amplitude = 0.35
+.param tone      = 1k
+.param length    = 3m
+Vsource_p  source_p  0  SIN({common} {amplitude}  {tone} {release})
+Vsource_n  source_n  0  SIN({common} {-amplitude} {tone} {release})
+Vchop      chop_pad  0  0
+
+.options interp
+.tran {period/16} {release+length}
+
+.meas tran charge_start find v(charge) at={release+length-2m}
+.meas tran charge_end   find v(charge) at={release+length}
+.meas tran power_mw     param='(charge_end-charge_start)/2m*vdd*1e3'
+
+.control
+run
+wrdata fullscale.dat v(outp) v(outn) v(inp) v(inn)
+.endc

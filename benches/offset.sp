@@ -1,0 +1,25 @@
+* offset: inputs shorted through the source impedance, chopping on, 1 ms
+* ---------------------------------------------------------------------------
+* offset.sp   Output offset of one mismatch sample
+* ---------------------------------------------------------------------------
+.include ../cells/lpf_int1.spice
+.include ../cells/lpf_int2.spice
+.include ../cells/lpf_int3.spice
+.include ../cells/lpf_int4.spice
+.include ../cells/lpf_int5.spice
+.include ../cells/lpf_top.spice
+.include harness.spice
+.param release = {8.5*period}
+
+.param length = 1m
+Vsource_p  source_p  0  {common}
+Vsource_n  source_n  0  {common}
+Vchop      chop_pad  0  0
+
+.options interp
+.tran {period/16} {release+length}
+
+.control
+run
+wrdata offset.dat v(outp) v(outn)
+.endc

@@ -1,0 +1,23 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# offset_post.py   Output offset over the last 32 chopper periods
+# ---------------------------------------------------------------------------
+import sys
+
+from lpf import bench, offset
+
+
+def main():
+    times, columns = bench.read_wrdata(bench.run_folder() / "offset.dat", 2)
+    keep = times >= bench.RELEASE
+    difference = columns[keep, 0] - columns[keep, 1]
+    value = offset.output_offset(times[keep], difference, 2 * bench.PERIOD, periods=32)
+    print(f"offset_mv = {value * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.BenchError, ValueError) as error:
+        print(f"Error: {error}")
+        sys.exit(1)

@@ -1,0 +1,25 @@
+* reset: rst_n held 200 us, then 40 us of filtering with the inputs at rest
+* ---------------------------------------------------------------------------
+* reset.sp   Common mode of every integrator in and after reset
+* ---------------------------------------------------------------------------
+.include ../cells/lpf_int1.spice
+.include ../cells/lpf_int2.spice
+.include ../cells/lpf_int3.spice
+.include ../cells/lpf_int4.spice
+.include ../cells/lpf_int5.spice
+.include ../cells/lpf_top.spice
+.include harness.spice
+.param release = {25.5*period}
+
+Vsource_p  source_p  0  {common}
+Vsource_n  source_n  0  {common}
+Vchop      chop_pad  0  0
+
+.options interp
+.tran {period/16} {release+6*period}
+
+.control
+run
+wrdata reset.dat v(xfilter.v1p) v(xfilter.v1n) v(xfilter.i2p) v(xfilter.i2n) v(xfilter.v3p) v(xfilter.v3n)
++ v(xfilter.i4p) v(xfilter.i4n) v(outp) v(outn) v(xfilter.vcmo)
+.endc

@@ -1,0 +1,99 @@
+* ---------------------------------------------------------------------------
+* lpf_bias.spice   Constant-gm bias and common-mode references
+* ---------------------------------------------------------------------------
+.subckt lpf_bias vbp vbpc vbn vbnc vcmi vcmo vdd vss
+
+* ---------------------------------------------------------------------------
+* Constant-gm core
+* ---------------------------------------------------------------------------
+* The p side runs in weak inversion like the input pair, so the pair's gm
+* follows 1/R. L is 2 because drain-induced barrier lowering between the
+* diode (0.4 V) and the K = 4 device (1.1 V) skews their ratio by 30 % to
+* 80 % at L = 0.5, differently at each corner.
+
+* K = 1 and K = 4, gm/ID 18, L 2, 2 uA
+XMcore_p1   core_g  core_g  vdd     vdd     sky130_fd_pr__pfet_01v8_lvt W=7 L=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=16 mult=16
+XMcore_p4   vbn     core_g  core_r  core_r  sky130_fd_pr__pfet_01v8_lvt W=7 L=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=64 mult=64
+
+* 43 kOhm, gm R of 1.5 at tt
+XRcore      vdd     core_r  vss             sky130_fd_pr__res_high_po w=1.41 l=189
+
+* mirror, the sink unit, gm/ID 12, L 4
+XMcore_n1   vbn     vbn     vss     vss     sky130_fd_pr__nfet_01v8_lvt W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMcore_n2   core_g  vbn     vss     vss     sky130_fd_pr__nfet_01v8_lvt W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* ---------------------------------------------------------------------------
+* Start-up
+* ---------------------------------------------------------------------------
+* With the core at zero current the weak pull-up lifts sense and the kick
+* device pulls core_g down into vbn. Running, the sense mirror holds sense
+* near 20 mV and the kick device is reverse biased.
+
+* pull-up, 0.5 uA at tt
+XMstart_up    sense  vss     vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* sense, the sink unit, 1.9 uA available
+XMstart_sense sense  vbn     vss     vss  sky130_fd_pr__nfet_01v8_lvt W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* kick
+XMstart_kick  core_g sense   vbn     vss  sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------------------
+* Current-source bias
+* ---------------------------------------------------------------------------
+* the OTA's tail unit as diode, gm/ID 12, L 1, 2 uA
+XMvbp_n     vbp     vbn     vss     vss  sky130_fd_pr__nfet_01v8_lvt W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMvbp_p     vbp     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* ---------------------------------------------------------------------------
+* Cascode biases
+* ---------------------------------------------------------------------------
+* Each cascode gate is a replica of its cascode at the same current density,
+* raised by 2 uA through 138 kOhm, which leaves 0.28 V at tt (0.25 V at
+* ss_cold) across the sinks and the loads.
+
+* n replica, gm/ID 19, L 2
+XMvbnc_p    vbnc    vbp     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMvbnc_n    vbnc    vbnc    shift_n vss  sky130_fd_pr__nfet_01v8     W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRshift_n   shift_n vss     vss          sky130_fd_pr__res_high_po w=1.41 l=580
+
+* p replica, gm/ID 10, L 2
+XRshift_p   vdd     shift_p vss          sky130_fd_pr__res_high_po w=1.41 l=580
+XMvbpc_p    vbpc    vbpc    shift_p vdd  sky130_fd_pr__pfet_01v8_lvt W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMvbpc_n    vbpc    vbn     vss     vss  sky130_fd_pr__nfet_01v8_lvt W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* ---------------------------------------------------------------------------
+* Common-mode references
+* ---------------------------------------------------------------------------
+* One string of 16 units, about 10 uA at tt: vcmo at 8/16 and vcmi at 5/16 of
+* vdd. The string is kept stiff because the common-mode loops of all five
+* integrators close through these two nodes.
+XRdiv_1     vdd     div_1   vss  sky130_fd_pr__res_high_po w=1.41 l=44
+XRdiv_2     div_1   div_2   vss  sky130_fd_pr__res_high_po w=1.41 l=44
+XRdiv_3     div_2   div_3   vss  sky130_fd_pr__res_high_po w=1.41 l=44
+XRdiv_4     div_3   div_4   vss  sky130_fd_pr__res_high_po w=1.41 l=44
+XRdiv_5     div_4   div_5   vss  sky130_fd_pr__res_high_po w=1.41 l=44
+XRdiv_6     div_5   div_6   vss  sky130_fd_pr__res_high_po w=1.41 l=44
+XRdiv_7     div_6   div_7   vss  sky130_fd_pr__res_high_po w=1.41 l=44
+XRdiv_8     div_7   vcmo    vss  sky130_fd_pr__res_high_po w=1.41 l=44
+XRdiv_9     vcmo    div_9   vss  sky130_fd_pr__res_high_po w=1.41 l=44
+XRdiv_10    div_9   div_10  vss  sky130_fd_pr__res_high_po w=1.41 l=44
+XRdiv_11    div_10  vcmi    vss  sky130_fd_pr__res_high_po w=1.41 l=44
+XRdiv_12    vcmi    div_12  vss  sky130_fd_pr__res_high_po w=1.41 l=44
+XRdiv_13    div_12  div_13  vss  sky130_fd_pr__res_high_po w=1.41 l=44
+XRdiv_14    div_13  div_14  vss  sky130_fd_pr__res_high_po w=1.41 l=44
+XRdiv_15    div_14  div_15  vss  sky130_fd_pr__res_high_po w=1.41 l=44
+XRdiv_16    div_15  vss     vss  sky130_fd_pr__res_high_po w=1.41 l=44
+
+* ---------------------------------------------------------------------------
+* Decoupling
+* ---------------------------------------------------------------------------
+* The references carry every clock's switch charge, so each gets 40 pF.
+XCvcmo      vcmo    vss     sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=32
+XCvcmi      vcmi    vss     sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=32
+XCvbp       vbp     vdd     sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=2
+XCvbpc      vbpc    vdd     sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=2
+XCvbn       vbn     vss     sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=2
+XCvbnc      vbnc    vss     sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=2
+
+.ends lpf_bias

@@ -1,0 +1,67 @@
+* ---------------------------------------------------------------------------
+* lpf_int3.spice   Third integrator, V3
+* ---------------------------------------------------------------------------
+* sump is the summing node whose charge moves outp (the OTA's inverting
+* input), sumn the one that moves outn. Top-plate and summing-node switches
+* stay near vcmi, so each is a single nfet_01v8_lvt (W 2, L 0.15).
+* Transfers in ph1, samples in ph2.
+.subckt lpf_int3 i2p i2n i4p i4n outp outn vcmi vcmo vbp vbpc vbn vbnc
++ ph1 ph1_n ph1e ph1e_n ph2 ph2_n ph2e ph2e_n cha cha_n chb chb_n reset reset_n vdd vss
+
+* ---------------------------------------------------------------------------
+* Amplifier, common-mode feedback and arrays
+* ---------------------------------------------------------------------------
+Xota    sumn sump outp outn cmc vbp vbpc vbn vbnc cha cha_n chb chb_n vdd vss lpf_ota
+Xcmfb   outp outn cmc vcmo vbn ph1 ph1_n ph2 ph2_n vdd vss                   lpf_cmfb
+Xcaps   sump outp sumn outn
++       from2_top_p from2_bottom_p from2_top_n from2_bottom_n
++       from4_top_p from4_bottom_p from4_top_n from4_bottom_n                  lpf_caps3
+
+* ---------------------------------------------------------------------------
+* From I2, +1
+* ---------------------------------------------------------------------------
+Xfrom2_sample_p  i2p            from2_bottom_p ph2  ph2_n  vdd vss lpf_tg
+Xfrom2_sample_n  i2n            from2_bottom_n ph2  ph2_n  vdd vss lpf_tg
+Xfrom2_return_p  from2_bottom_p vcmo           ph1  ph1_n  vdd vss lpf_tg
+Xfrom2_return_n  from2_bottom_n vcmo           ph1  ph1_n  vdd vss lpf_tg
+XMfrom2_reset_p   from2_top_p    ph2e  vcmi     vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfrom2_reset_n   from2_top_n    ph2e  vcmi     vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfrom2_dump_p    from2_top_p    ph1e  sump     vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfrom2_dump_n    from2_top_n    ph1e  sumn     vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---------------------------------------------------------------------------
+* From I4, -1
+* ---------------------------------------------------------------------------
+Xfrom4_sample_p  i4n            from4_bottom_p ph2  ph2_n  vdd vss lpf_tg
+Xfrom4_sample_n  i4p            from4_bottom_n ph2  ph2_n  vdd vss lpf_tg
+Xfrom4_return_p  from4_bottom_p vcmo           ph1  ph1_n  vdd vss lpf_tg
+Xfrom4_return_n  from4_bottom_n vcmo           ph1  ph1_n  vdd vss lpf_tg
+XMfrom4_reset_p   from4_top_p    ph2e  vcmi     vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfrom4_reset_n   from4_top_n    ph2e  vcmi     vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfrom4_dump_p    from4_top_p    ph1e  sump     vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfrom4_dump_n    from4_top_n    ph1e  sumn     vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---------------------------------------------------------------------------
+* Reset
+* ---------------------------------------------------------------------------
+* Summing nodes go to vcmi and the outputs to each other, while the running
+* CMFB holds their common mode at vcmo. Outputs tied to vcmo would push the
+* common-mode imbalance of every OTA into the reference.
+XMreset_sum_p     sump           reset vcmi     vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMreset_sum_n     sumn           reset vcmi     vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xreset_out       outp           outn           reset reset_n vdd vss lpf_tg
+
+* ---------------------------------------------------------------------------
+* Wire and plate estimates
+* ---------------------------------------------------------------------------
+* Bottom plates at 2.5 fF a unit over substrate, routing at 0.1 fF/um.
+Cwire_sump       sump           vss  60f
+Cwire_sumn       sumn           vss  60f
+Cplate_outp      outp           vss  580f
+Cplate_outn      outn           vss  580f
+Cplate_from2_p   from2_bottom_p vss  90f
+Cplate_from2_n   from2_bottom_n vss  90f
+Cplate_from4_p   from4_bottom_p vss  75f
+Cplate_from4_n   from4_bottom_n vss  75f
+
+.ends lpf_int3

@@ -1,0 +1,113 @@
+=============================
+Design review of imari-lowpass
+=============================
+
+1. Findings and their coverage
+==============================
+
+The plan was reviewed before any design work, and a second reading of the
+plan and the specification added two cases (C1 and C2). The table below gives
+each failing case, its severity, the fix and the test or run that covers it,
+with the result of that run in this revision. A run named ``signoff run`` is
+the continuous-integration run of ``signoff/lpf.toml``; ``make review-rN``
+runs are design-review make targets outside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R1
+     - A sine started from reset leaves 3.7 kHz ringing in the THD window,
+       -68 dBc for a zero-phase start and -58 dBc for a 90 degree start.
+     - blocker
+     - Reset released on a clock edge, sine at zero phase on it. The THD fit
+       also carries the ladder's own damped modes, so the start-up ringing
+       is not counted as distortion.
+     - Unit tests: the ideal ladder's output reads -302.6 dBc with its modes
+       (-68.3 dBc without), and a 0.1 % third harmonic with 5 % ringing at the
+       slowest pole reads -60.000 dBc. fullscale prints ``thd_floor_db``.
+       The 90 degree run is ``make review-r1``, RESULT_R1.
+   * - R2
+     - Unchopped PMOS loads give 2.7 mV of output offset, sigma.
+     - major
+     - A third chopper between each load and its cascode.
+     - ``make review-r2`` (2 mV in series with one int1 load gate, no other
+       mismatch), RESULT_R2. Offset row over 6 mismatch samples in
+       ``signoff run``.
+   * - R3
+     - Outputs shorted in reset with the CMFB clamped leave the common mode
+       undefined.
+     - major
+     - Summing nodes to vcmi in reset, CMFB still clocked. Outputs tied to
+       vcmo pulled the reference (see the failure notes), so the outputs are
+       shorted to each other and the running CMFB holds their common mode.
+     - reset bench in ``signoff run``, rows reset_cm and release_cm at every
+       corner. RESULT_R3
+   * - R4
+     - At ss_cold the stack has no headroom for 0.25 V per device.
+     - major
+     - 0.2 V per device, 20 mV per chopper, lvt pair and switches.
+     - ota_dc bench in ``signoff run`` at every corner, rows gain_swing
+       (60 dB at 0.37 V per side) and saturation. RESULT_R4
+   * - R5
+     - The CPU budget left out fault reruns and rested on reltol 1e-3.
+     - major
+     - Faults on short benches, rate measured before the benches were
+       finished.
+     - ``make review-r5`` and the runs recorded in section 2. RESULT_R5
+   * - R6
+     - Each OTA also charges the downstream sampling capacitors.
+     - minor
+     - Settling budgeted at 45 % duty with the downstream capacitors.
+     - ``make review-r6`` (I2 per period at ss_cold, 45 % duty, against
+       phases ten times longer), RESULT_R6. settling row (loop.tau_us at
+       most 0.35 us) in ``signoff run``.
+   * - R7
+     - The hold network can leave 18 degrees of phase margin.
+     - minor
+     - The loop bench measures transfer and hold networks.
+     - loop bench in ``signoff run`` at every corner, worst of both networks.
+       RESULT_R7
+   * - R8
+     - The termination correction contradicted the capacitor table.
+     - minor
+     - Terminations are fully delayed branches at g/(2 pi fc T).
+     - The model bench is not built yet. The unit test of the committed
+       arrays holds their response at 1 kHz within 0.1 dB of the unquantized
+       ladder.
+   * - R9
+     - The noise budget was taken at nominal MIM density.
+     - minor
+     - Budget at ff_hot with the corner's measured unit capacitance.
+     - noise bench in ``signoff run`` prints the kT/C and OTA shares, unit
+       test of one branch's kT/C. RESULT_R9
+   * - R10
+     - The offset mean from release includes the ladder's step response.
+     - minor
+     - Mean over the last 32 chopper periods only.
+     - Unit test: the ladder's step response reads its final value within
+       1 %.
+   * - C1
+     - The offset row has only a maximum, so a large negative offset passes.
+     - major
+     - The offset bench prints the magnitude of each sample's mean, before
+       the worst is picked.
+     - Unit tests: a negative offset reads as its magnitude, and the worst
+       of [-5, 1] and [1, -5] is 5.
+   * - C2
+     - The production test mode is never run on transistors.
+     - major
+     - A whole-filter bench with a known 5 mV offset at int1's OTA input,
+       chop_off asserted once in chopper state A and once in state B.
+     - chopoff bench in ``signoff run`` at tt, rows chop_test and
+       chop_test_state. RESULT_C2
+
+2. Simulation rate
+==================
+
+RATE_SECTION

@@ -1,0 +1,151 @@
+===================
+Design failure notes
+===================
+
+Each note gives what was seen, its cause and the fix.
+
+1. Ladder output twice the input
+================================
+
+The first transient of the whole ladder, run with stand-in amplifiers, gave
++6.7 dB at 1 kHz and integrator states that drifted away from the ideal
+discrete-time ladder after about 40 clock periods. The top level fed the
+fourth integrator's V5 branch from nets named v5p and v5n, which nothing
+drove, while the fifth integrator wrote outp and outn. The fourth integrator
+now samples outp and outn, and the states agree with the ladder model within
+0.1 dB and 1 degree.
+
+2. Supply charge meter at 2e11 V
+================================
+
+The meter integrated the supply current into 1 F with a 1e15 Ohm leak, so the
+operating point placed the quiescent current times 1e15 Ohm on it, and the
+transient stopped at its first time point. The meter's current source now
+starts 1 ns after time zero, so its operating point is 0 V.
+
+3. Two-tone gain read 0.3 dB low
+================================
+
+Over a window of one 1 kHz period, the fit of the damped ladder modes took
+part of the input tone, which reads 3.7 % high. The input record has no
+ringing to remove, so it is now fitted without modes, and the window covers
+both whole milliseconds after release.
+
+4. Noise test tolerance hid a factor of 2
+=========================================
+
+``pytest.approx`` keeps an absolute tolerance of 1e-12 by default, which
+covers noise powers of 1e-16 to 1e-11 V\ :sup:`2` whole, so a doubled
+fold-back weight passed. Every noise assertion sets ``abs=0``.
+
+5. Reference integral lost a single-pole response
+=================================================
+
+``scipy.integrate.quad`` over 0 Hz to infinity missed a pole at 3 MHz and
+returned 5.6e-14 instead of 2e-10. The reference integral of that test is
+taken over frequency normalised to the pole.
+
+6. Bias gm did not track the resistor
+=====================================
+
+An NMOS constant-gm core let the pair's transconductance fall to 0.80 of its
+typical value at ss_cold, which gave a settling time constant of 0.399 us. A
+pair-matched pfet_01v8_lvt core at L = 0.5 um was no better, because drain-
+induced barrier lowering skewed its current ratio. The p-side core now uses
+L = 2 um (0.84 of typical), with a larger pair and tail, for 0.320 us.
+
+7. Cascode on the core diode left saturation at ff_hot
+=====================================================
+
+The diode's source-gate voltage is only 0.18 V at ff_hot, which put its
+low-voltage cascode in triode. The cascode was dropped and the core
+lengthened instead.
+
+8. Loop networks coupled through one bias
+=========================================
+
+With all ten loop networks on one lpf_bias and driven at once, the common-
+mode loop gain showed a right-half-plane pole and a margin of 438 degrees.
+Each network of the loop bench now has its own bias.
+
+9. Longer NMOS cascode cost hold-phase margin
+=============================================
+
+An L = 4 um NMOS cascode raised the gain by 3 dB but cut the hold margin at
+ff_hot to 61.8 degrees through the folding-node capacitance. The cascodes
+stay at L = 2 um.
+
+10. Sink imbalance moved the output common mode
+===============================================
+
+Eight sink units against the extra tail current from drain-induced barrier
+lowering put cmc 35 mV above vbn, and the SC CMFB carries that offset to the
+outputs one to one. Ten units bring it to 13 mV. The residue still shows in
+the reset bench (section 14).
+
+11. Clock generator dominated the simulation
+============================================
+
+The first clock generator held 346 transistors and needed reltol 1e-4,
+because at 1e-3 a time step spanning a clock edge let its edge-triggered
+synchronizer race through and its divider toggle twice a period. With it, a
+whole-filter transient cost 11 minutes a simulated millisecond. The
+generator was rewritten with latches enabled by windows that never overlap
+(ph1, ph2 and the gap before ph1), which no time step can race through, and
+with 208 transistors. With ideal clock sources in its place the filter runs
+1.8 minutes a millisecond, so most of the remaining cost is still the
+generator's edge bursts.
+
+12. First chopper state lasted 7 ns
+===================================
+
+The divider left its clear on the release edge, and its first toggle came in
+the gap of that same edge. A third latch, open in the first ph1 after
+release, now releases the divider, so state A lasts one whole period.
+
+13. Chopper break of 0.25 ns
+============================
+
+A one-cell lag delays a rising edge through its fast nfet only, so the
+break between the chopper states was 0.25 ns. The lag line now inverts
+between two cells, and the weak pfet delays both edges for a break of 1.4 ns
+to 2.9 ns.
+
+14. Reset pulled vcmo to 1.47 V
+===============================
+
+With the outputs tied to vcmo in reset and each CMFB node clamped to vbn,
+the common-mode imbalance of ten outputs flowed into the 1 uA reference
+string, and the output common mode then wandered between 0.29 V and 1.46 V
+for milliseconds, which cost 1.3 dB of gain at 1 kHz. In reset the outputs
+are now shorted to each other while the CMFB keeps running, the clamp is
+gone (the benches give each cmc a starting value), and the string carries
+10 uA. The SC CMFB still carries the 13 mV sink offset of note 10, so the
+reset bench reads about 15 mV against the 10 mV and 1 mV rows.
+
+15. Noise budget counted the direct output error as integrated
+==============================================================
+
+The first budget put the sampled OTA noise, times one plus the branch ratio,
+into the integrator's own state, which read 74.5 uVrms for that share. Only
+the branch ratio times v_n stays on C_I; the direct term is seen once by the
+downstream branches. The two now go through their own transfers, 19.5 uVrms
+at tt.
+
+16. Offset gain with the wrong sign
+===================================
+
+The chopoff bench read -1.0036 times the expected un-chopped offset in both
+states, so the freeze was right and the expectation wrong. The ladder model
+subtracted the charge that an input offset leaves on C_I, where it adds. The
+model now adds it, and the bench reads 0.999 and 1.004.
+
+17. Full-scale run over its time limit
+======================================
+
+At ngspice's default tolerance fullscale ran past 25 minutes with other runs
+sharing the machine, and at 1e-3 the ladder's samples carry 0.9 mV rms of
+numerical error against a run at 1e-4, more than a -60 dBc harmonic. The
+chopper and top-plate switches near vcmi became single devices (about 130
+transistors fewer), and the whole-filter benches run at reltol 5e-4, whose
+error is 0.05 mV rms.

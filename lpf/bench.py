@@ -1,0 +1,97 @@
+# ---------------------------------------------------------------------------
+# bench.py   Reading ngspice results of the filter benches
+# ---------------------------------------------------------------------------
+import os
+from pathlib import Path
+
+import numpy as np
+
+from lpf import ladder, netlist
+
+PERIOD  = 1 / ladder.CLOCK
+RELEASE = 8.5 * PERIOD
+AHEAD   = PERIOD / 16
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not Path(folder).is_dir():
+        raise BenchError("SIGNOFF_DIR is not set to the run's folder")
+    return Path(folder)
+
+
+def read_wrdata(path, count):
+    """Time and `count` columns of an ngspice wrdata file (time, value pairs)."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} was not written; the simulation did not finish")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path} has an unreadable line: {error}") from None
+    if table.shape[1] != 2 * count or table.shape[0] < 2:
+        raise BenchError(f"{path} holds {table.shape[1]} columns and {table.shape[0]} rows, expected {2 * count} columns")
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path} holds NaN or inf")
+    times = table[:, 0]
+    if np.any(np.diff(times) <= 0):
+        raise BenchError(f"{path} has times that do not increase")
+    return times, table[:, 1::2]
+
+
+def ladder_samples(times, values, count, release=RELEASE):
+    """Values a sixteenth of a period before each of `count` rising edges after release."""
+    instants = release + PERIOD * np.arange(1, count + 1) - AHEAD
+    if instants[-1] > times[-1] + 1e-12:
+        raise BenchError(f"record ends at {times[-1]:.6g} s, before the last sample at {instants[-1]:.6g} s")
+    index = np.searchsorted(times, instants - 1e-12)
+    index = np.clip(index, 0, len(times) - 1)
+    if np.max(np.abs(times[index] - instants)) > 1e-9:
+        raise BenchError("the record has no point at the sampling instants; run with .options interp and a step of period/16")
+    return values[index]
+
+
+def netlist_coefficients(folder):
+    """Branch coefficients of the arrays in the decks that this run simulated."""
+    paths = sorted(Path(folder).glob("*.sp")) + sorted(Path(folder).glob("*.spice"))
+    text = "\n".join(path.read_text(errors="replace") for path in paths)
+    return netlist.coefficients(netlist.read_arrays(text))
+
+
+def mode_list(coefficients):
+    """The ladder's poles, one of each conjugate pair."""
+    return [pole for pole in ladder.poles(coefficients) if pole.imag >= 0]
+
+
+def read_raw(path):
+    """{vector: numpy array} of an ngspice ASCII raw file holding one plot;
+    complex vectors come back complex."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} was not written; the simulation did not finish")
+    text = path.read_text(errors="replace")
+    head, marker, body = text.partition("\nValues:\n")
+    if not marker:
+        raise BenchError(f"{path} has no Values section")
+    header = dict(line.partition(":")[::2] for line in head.split("\n") if ":" in line and not line.startswith("\t"))
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise BenchError(f"{path} has no variable or point count") from None
+    names = [line.split()[1] for line in head.split("\nVariables:\n")[1].strip().split("\n")]
+    if len(names) != count:
+        raise BenchError(f"{path} lists {len(names)} variables, its header says {count}")
+    try:
+        numbers = [complex(*map(float, word.split(","))) if "," in word else float(word) for word in body.split()]
+    except ValueError as error:
+        raise BenchError(f"{path} has an unreadable value: {error}") from None
+    if len(numbers) != points * (count + 1):
+        raise BenchError(f"{path} holds {len(numbers)} numbers, expected {points * (count + 1)}")
+    table = np.array(numbers).reshape(points, count + 1)[:, 1:]
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path} holds NaN or inf")
+    return {name: table[:, k] for k, name in enumerate(names)}

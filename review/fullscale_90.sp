@@ -1,0 +1,32 @@
+* fullscale_90: fullscale with the sine started at its peak on release
+* ---------------------------------------------------------------------------
+* fullscale_90.sp   Full-scale sine, started 90 degrees late
+* ---------------------------------------------------------------------------
+.include ../cells/lpf_int1.spice
+.include ../cells/lpf_int2.spice
+.include ../cells/lpf_int3.spice
+.include ../cells/lpf_int4.spice
+.include ../cells/lpf_int5.spice
+.include ../cells/lpf_top.spice
+.include ../benches/harness.spice
+.param release = {8.5*period}
+
+* Sine starts at its peak on the release edge, where the ladder rings most.
+.param amplitude = 0.35
+.param tone      = 1k
+.param length    = 3m
+Vsource_p  source_p  0  SIN({common} {amplitude}  {tone} {release} 0 90)
+Vsource_n  source_n  0  SIN({common} {-amplitude} {tone} {release} 0 90)
+Vchop      chop_pad  0  0
+
+.options interp
+.tran {period/16} {release+length}
+
+.meas tran charge_start find v(charge) at={release+length-2m}
+.meas tran charge_end   find v(charge) at={release+length}
+.meas tran power_mw     param='(charge_end-charge_start)/2m*vdd*1e3'
+
+.control
+run
+wrdata fullscale.dat v(outp) v(outn) v(inp) v(inn)
+.endc

@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# load_shift.py   Output offset with 2 mV on one int1 PMOS load
+# ---------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from lpf import bench, offset
+
+SHIFT  = 2e-3
+CELLS  = [f"cells/lpf_int{k}.spice" for k in range(2, 6)] + ["cells/lpf_top.spice"]
+
+DECK = """* load_shift: inputs at rest, chopping on, {name}
+.include {header}
+.include {netlist}
+.include {ota}
+.include {int1}
+{includes}
+.include {root}/benches/harness.spice
+.param release = {{8.5*period}}
+
+Vsource_p  source_p  0  {{common}}
+Vsource_n  source_n  0  {{common}}
+Vchop      chop_pad  0  0
+
+.options interp
+.tran {{period/16}} {{release+1m}}
+
+.control
+run
+wrdata {name}.dat v(outp) v(outn)
+.endc
+.end
+"""
+
+
+def copies(folder, shift):
+    """lpf_ota as lpf_ota_shifted with shift in series with one load's gate,
+    and lpf_int1 using it."""
+    ota = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    ota = re.search(r"(?ms)^\.subckt lpf_ota .*?^\.ends\b[^\n]*", ota)[0]
+    ota, count = re.subn(r"(?m)^(XMload_n\s+\S+\s+)vbp\b", r"\1vbp_shifted", ota)
+    if count != 1:
+        raise bench.BenchError("lpf_ota has no single XMload_n on vbp")
+    ota = ota.replace(".subckt lpf_ota ", ".subckt lpf_ota_shifted ", 1).replace(".ends", f"Vshift vbp_shifted vbp DC {shift}\n.ends", 1)
+    int1, count = re.subn(r"\blpf_ota$", "lpf_ota_shifted", Path("cells/lpf_int1.spice").read_text(), flags=re.M)
+    if count != 1:
+        raise bench.BenchError("lpf_int1 has no single lpf_ota instance")
+    (folder / "ota_shifted.spice").write_text(ota + "\n")
+    (folder / "int1_shifted.spice").write_text(int1)
+    return folder / "ota_shifted.spice", folder / "int1_shifted.spice"
+
+
+def run(folder, name, shift):
+    ota, int1 = copies(folder, shift)
+    deck = folder / f"{name}.sp"
+    deck.write_text(DECK.format(name=name, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                                ota=ota, int1=int1, includes="\n".join(f".include {Path(c).resolve()}" for c in CELLS),
+                                root=Path.cwd()))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b", done.stdout + done.stderr):
+        raise bench.BenchError(f"ngspice failed in {name}; see {name}.log")
+    times, columns = bench.read_wrdata(folder / f"{name}.dat", 2)
+    keep = times >= bench.RELEASE
+    return offset.window_mean(times[keep], columns[keep, 0] - columns[keep, 1], 2 * bench.PERIOD)
+
+
+def main():
+    folder = bench.run_folder()
+    plain = run(folder, "plain", 0.0)
+    shifted = run(folder, "shifted", SHIFT)
+    print(f"offset_plain_mv = {plain * 1e3:.4f}")
+    print(f"offset_shifted_mv = {shifted * 1e3:.4f}")
+    print(f"load_shift_move_mv = {abs(shifted - plain) * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.BenchError, ValueError, KeyError, TypeError) as error:
+        print(f"Error: {error}")
+        sys.exit(1)

@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# settling.py   I2 per clock period, normal and ten-times-longer phases
+# ---------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lpf import bench
+
+PERIODS = 40
+STEP    = 0.525              # V per side, differential step at release
+
+DECK = """* settling: input step, period {period}, duty 0.45
+.include {header}
+.include {netlist}
+{includes}
+.include {root}/benches/harness.spice
+.param period  = {period}
+.param duty    = 0.45
+.param release = {{8.5*period}}
+
+Vsource_p  source_p  0  PWL(0 {{common}} {{release}} {{common}} {{release+5n}} {{common+{step}}})
+Vsource_n  source_n  0  PWL(0 {{common}} {{release}} {{common}} {{release+5n}} {{common-{step}}})
+Vchop      chop_pad  0  0
+
+.options interp
+.tran {{period/16}} {{release+{periods}*period}}
+
+.control
+run
+wrdata {name}.dat v(xfilter.i2p) v(xfilter.i2n)
+.endc
+.end
+"""
+CELLS = [f"cells/lpf_int{k}.spice" for k in range(1, 6)] + ["cells/lpf_top.spice"]
+
+
+def run(folder, name, period):
+    deck = folder / f"{name}.sp"
+    deck.write_text(DECK.format(period=period, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                                includes="\n".join(f".include {Path(c).resolve()}" for c in CELLS), root=Path.cwd(),
+                                step=STEP, periods=PERIODS, name=name))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b", done.stdout + done.stderr):
+        raise bench.BenchError(f"ngspice failed in {name}; see {name}.log")
+    times, columns = bench.read_wrdata(folder / f"{name}.dat", 2)
+    instants = 8.5 * period + period * np.arange(1, PERIODS + 1) - period / 16
+    index = np.searchsorted(times, instants - 1e-12)
+    if np.max(np.abs(times[np.minimum(index, len(times) - 1)] - instants)) > 1e-9:
+        raise bench.BenchError(f"{name} has no points at the sampling instants")
+    return columns[index, 0] - columns[index, 1]
+
+
+def main():
+    folder = bench.run_folder()
+    normal = run(folder, "normal", 7.8125e-6)
+    slow = run(folder, "slow", 78.125e-6)
+    print(f"i2_peak_v = {np.max(np.abs(normal)):.4f}")
+    print(f"settle_error_mv = {np.max(np.abs(normal - slow)) * 1e3:.4f}")
+    print(f"settle_error_ppm = {np.max(np.abs(normal - slow)) / np.max(np.abs(slow)) * 1e6:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.BenchError, ValueError, KeyError) as error:
+        print(f"Error: {error}")
+        sys.exit(1)
