@@ -80,7 +80,11 @@ Xout_n pre_2 out_n vdd vss lpf_clkgen_inv wn=3    wp=8
 * input buffers
 Xclk_1    clk       clk_n1    vdd vss lpf_clkgen_inv
 Xclk_2    clk_n1    clk_b     vdd vss lpf_clkgen_inv wn=1 wp=2.5
-Xrst_1    rst_n     rst_b     vdd vss lpf_clkgen_inv
+* rst_n passes a 30 ns low-pass before it may clear the synchronizer, so a
+* nanosecond glitch on the pin cannot reset the filter for a period.
+XRrst     rst_n     rst_rc    vss       sky130_fd_pr__res_high_po w=0.35 l=220
+XMrst_cap rst_rc    vss       vss vss   sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xrst_1    rst_rc    rst_b     vdd vss lpf_clkgen_inv
 Xrst_2    rst_b     rst_buf   vdd vss lpf_clkgen_inv
 Xchop_1   chop_off  chop_n1   vdd vss lpf_clkgen_inv
 Xchop_2   chop_n1   chop_buf  vdd vss lpf_clkgen_inv

@@ -8,6 +8,7 @@
 * ---------------------------------------------------------------------------
 * Each chopper switch is one device of the type that conducts best at its
 * node: nfet at vcmi and at the folding nodes, pfet at the loads.
+* switch, W 1, no DC current, about 1 kOhm at vcmi
 XMchop_in_1   gate_a  cha   inp     vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMchop_in_2   gate_b  cha   inn     vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMchop_in_3   gate_b  chb   inp     vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -40,6 +41,7 @@ XMcmc_p    fold_p  cmc     vss     vss   sky130_fd_pr__nfet_01v8_lvt W=3 L=4   n
 * ---------------------------------------------------------------------------
 * Folding-node chopper
 * ---------------------------------------------------------------------------
+* switch, W 2, 3.6 uA through about 0.4 kOhm, 2 mV of the 20 mV budget
 XMchop_fold_1 ncas_n  cha   fold_n  vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMchop_fold_2 ncas_p  cha   fold_p  vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMchop_fold_3 ncas_p  chb   fold_n  vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -59,6 +61,7 @@ XMpcas_p   outp    vbpc    pcas_p  vdd   sky130_fd_pr__pfet_01v8_lvt W=5 L=2   n
 * ---------------------------------------------------------------------------
 * Load chopper and loads
 * ---------------------------------------------------------------------------
+* switch, W 4, L 0.35, 3.6 uA through about 1 kOhm, 4 mV of the 20 mV budget
 XMchop_load_1 pcas_n  cha_n load_n  vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMchop_load_2 pcas_p  cha_n load_p  vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMchop_load_3 pcas_p  chb_n load_n  vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -15,6 +15,7 @@ from lpf import bench
 PERIODS = 40
 STEP    = 0.525              # V per side, differential step at release
 
+# Reset lasts 30 periods so that every CMFB has settled before the step.
 DECK = """* settling: input step, period {period}, duty 0.45
 .include {header}
 .include {netlist}
@@ -22,7 +23,7 @@ DECK = """* settling: input step, period {period}, duty 0.45
 .include {root}/benches/harness.spice
 .param period  = {period}
 .param duty    = 0.45
-.param release = {{8.5*period}}
+.param release = {{30.5*period}}
 
 Vsource_p  source_p  0  PWL(0 {{common}} {{release}} {{common}} {{release+5n}} {{common+{step}}})
 Vsource_n  source_n  0  PWL(0 {{common}} {{release}} {{common}} {{release+5n}} {{common-{step}}})
@@ -50,7 +51,7 @@ def run(folder, name, period):
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b", done.stdout + done.stderr):
         raise bench.BenchError(f"ngspice failed in {name}; see {name}.log")
     times, columns = bench.read_wrdata(folder / f"{name}.dat", 2)
-    instants = 8.5 * period + period * np.arange(1, PERIODS + 1) - period / 16
+    instants = 30.5 * period + period * np.arange(1, PERIODS + 1) - period / 16
     index = np.searchsorted(times, instants - 1e-12)
     if np.max(np.abs(times[np.minimum(index, len(times) - 1)] - instants)) > 1e-9:
         raise bench.BenchError(f"{name} has no points at the sampling instants")
