@@ -5,6 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/lpf.toml
 CORNER  ?= tt
+REVIEW  := review/review.toml
 
 include gmid/gmid.mk
 
@@ -16,7 +17,7 @@ all: gmid
 # Main job and tests
 # ---------------------------------------------------------------------------
 filter:
-	$(SIGNOFF) sim $(CONFIG) fullscale --corner tt
+	$(SIGNOFF) sim $(REVIEW) fullscale --corner tt
 	$(SIGNOFF) sim $(CONFIG) twotone --corner tt
 
 test:
@@ -38,8 +39,6 @@ capacitors:
 # ---------------------------------------------------------------------------
 # Design-review runs, recorded in doc/design_review.rst
 # ---------------------------------------------------------------------------
-REVIEW := review/review.toml
-
 .PHONY: review-r1 review-r2 review-r4 review-r5 review-r6
 
 review-r1:
@@ -50,7 +49,7 @@ review-r2:
 
 review-r4:
 	$(SIGNOFF) sim $(CONFIG) ota_dc --corner ss_cold
-	$(SIGNOFF) sim $(CONFIG) fullscale --corner ss_cold
+	$(SIGNOFF) sim $(REVIEW) fullscale --corner ss_cold
 
 review-r5:
 	$(SIGNOFF) sim $(REVIEW) rate_coarse --corner tt

@@ -110,4 +110,40 @@ runs are design-review make targets outside it.
 2. Simulation rate
 ==================
 
-RATE_SECTION
+The rate of the whole filter was measured on 0.5 ms of the full-scale sine
+at tt, before the benches were finished, with the make target
+``make review-r5`` and three further tolerances run the same way. Each run
+had one core, with other runs sharing the machine. The table below gives the
+CPU time per simulated millisecond and the RMS difference of the ladder's
+samples from the run at reltol 1e-4, after a gain and delay fit. These runs
+used the netlist before the switches near vcmi became single devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - CPU per ms
+     - Difference, mV rms
+   * - reltol 1e-3
+     - 5.2 min
+     - 0.89
+   * - reltol 5e-4
+     - 6.4 min
+     - 0.048
+   * - reltol 3e-4
+     - 9.0 min
+     - 0.046
+   * - reltol 3e-4, trtol 20
+     - 4.9 min
+     - 0.47
+   * - reltol 1e-4
+     - 20.8 min
+     - reference
+   * - reltol 1e-4, trtol 20
+     - 10.6 min
+     - 0.037
+
+The whole-filter benches run at reltol 5e-4, inside the plan's 8 minutes a
+millisecond. With ideal pulse sources in place of lpf_clkgen the same run
+takes 1.8 minutes a millisecond at 3e-4, so the clock generator's edges set
+the rate. CI_TIME

@@ -149,3 +149,20 @@ numerical error against a run at 1e-4, more than a -60 dBc harmonic. The
 chopper and top-plate switches near vcmi became single devices (about 130
 transistors fewer), and the whole-filter benches run at reltol 5e-4, whose
 error is 0.05 mV rms.
+
+18. Spurious one-period resets in the whole filter (open)
+=========================================================
+
+In the whole-filter transients at tt and ss_cold the reset line rises for
+exactly one clock period every 70 periods or so, with rst_n high throughout,
+and the ladder restarts from zero. Probes of the clock generator show the
+second synchronizer latch (sync_2) falling while sync_1 and rst_buf stay high
+at every stored sample. The clock generator alone, at the same tolerance,
+with 1.5 pF loads and with a clock ten times slower, ran 100 to 190 periods
+without a flip. A 30 ns low-pass on rst_n did not remove it. The likely
+causes not yet told apart are a numerical flip of a bistable latch after a
+large time step, and clock feedthrough from the next latch's pass gate into
+the weakly driven latch output, which also feeds its own keep gate. The
+next attempt separates each latch's keep path from its fan-out and gives
+the clear net a buffer of its own. Until then the rows that the resets spoil
+stay on the pending list.
