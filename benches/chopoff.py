@@ -4,8 +4,6 @@
 # ---------------------------------------------------------------------------
 import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -57,10 +55,7 @@ def run(folder, state, assert_periods, int1):
     deck.write_text(DECK.format(state=state, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                 int1=int1, includes="\n".join(f".include {Path(c).resolve()}" for c in CELLS),
                                 root=Path.cwd(), assert_periods=assert_periods, length=LENGTH))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"chopoff_{state}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b", done.stdout + done.stderr):
-        raise bench.BenchError(f"ngspice failed in state {state}; see chopoff_{state}.log")
+    bench.ngspice(deck)
     return bench.read_wrdata(folder / f"chopoff_{state}.dat", 4)
 
 
@@ -99,8 +94,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, netlist.NetlistError, ValueError, KeyError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    bench.script(main)

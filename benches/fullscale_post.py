@@ -3,7 +3,6 @@
 # fullscale_post.py   THD, gain and ideal-ladder floor of fullscale
 # ---------------------------------------------------------------------------
 import argparse
-import sys
 
 import numpy as np
 
@@ -41,8 +40,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, ValueError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    bench.script(main)

@@ -4,9 +4,6 @@
 # ---------------------------------------------------------------------------
 import os
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -76,10 +73,7 @@ def simulate(folder):
     deck = folder / "noise.sp"
     deck.write_text(DECK.format(corner=os.environ.get("SIGNOFF_CORNER", "?"), header=os.environ["SIGNOFF_HEADER"],
                                 netlist=os.environ["SIGNOFF_NETLIST"], load=LOAD, width=f"{width:.4f}"))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / "noise.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b", done.stdout + done.stderr):
-        raise bench.BenchError(f"ngspice failed on the noise deck; see {folder / 'noise.log'}")
+    bench.ngspice(deck)
     return bench.read_raw(folder / "ac.raw"), bench.read_raw(folder / "noise.raw")
 
 
@@ -175,8 +169,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, netlist.NetlistError, ValueError, KeyError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    bench.script(main)

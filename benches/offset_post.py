@@ -2,7 +2,6 @@
 # ---------------------------------------------------------------------------
 # offset_post.py   Output offset over the last 32 chopper periods
 # ---------------------------------------------------------------------------
-import sys
 
 from lpf import bench, offset
 
@@ -16,8 +15,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, ValueError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    bench.script(main)

@@ -2,7 +2,6 @@
 # ---------------------------------------------------------------------------
 # reset_post.py   Common-mode error of the integrators around reset
 # ---------------------------------------------------------------------------
-import sys
 
 import numpy as np
 
@@ -29,8 +28,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, ValueError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    bench.script(main)

@@ -2,7 +2,6 @@
 # ---------------------------------------------------------------------------
 # twotone_post.py   Gain at 1 kHz and attenuation at 8 kHz
 # ---------------------------------------------------------------------------
-import sys
 
 import numpy as np
 
@@ -30,8 +29,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, ValueError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    bench.script(main)

@@ -2,6 +2,9 @@
 # bench.py   Reading ngspice results of the filter benches
 # ---------------------------------------------------------------------------
 import os
+import re
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +18,25 @@ AHEAD   = PERIOD / 16
 
 class BenchError(RuntimeError):
     pass
+
+
+def script(main):
+    """Run a bench script, turning a failed measurement into an error line and exit code 1."""
+    try:
+        main()
+    except (BenchError, netlist.NetlistError, ValueError, KeyError, TypeError) as error:
+        print(f"Error: {error}")
+        sys.exit(1)
+
+
+def ngspice(deck):
+    """Run a deck in its folder, its log beside it as DECK.log. Any error fails."""
+    deck = Path(deck)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
+    log = deck.with_suffix(".log")
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b", done.stdout + done.stderr):
+        raise BenchError(f"ngspice failed on {deck.name}; see {log}")
 
 
 def run_folder():

@@ -4,8 +4,6 @@
 # ---------------------------------------------------------------------------
 import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 from lpf import bench, offset
@@ -60,10 +58,7 @@ def run(folder, name, shift):
     deck.write_text(DECK.format(name=name, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                 ota=ota, int1=int1, includes="\n".join(f".include {Path(c).resolve()}" for c in CELLS),
                                 root=Path.cwd()))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b", done.stdout + done.stderr):
-        raise bench.BenchError(f"ngspice failed in {name}; see {name}.log")
+    bench.ngspice(deck)
     times, columns = bench.read_wrdata(folder / f"{name}.dat", 2)
     keep = times >= bench.RELEASE
     return offset.window_mean(times[keep], columns[keep, 0] - columns[keep, 1], 2 * bench.PERIOD)
@@ -79,8 +74,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, ValueError, KeyError, TypeError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    bench.script(main)

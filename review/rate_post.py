@@ -3,7 +3,6 @@
 # rate_post.py   Deviation from the ideal ladder and CPU time
 # ---------------------------------------------------------------------------
 import re
-import sys
 
 import numpy as np
 
@@ -28,8 +27,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, ValueError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    bench.script(main)

@@ -3,9 +3,6 @@
 # settling.py   I2 per clock period, normal and ten-times-longer phases
 # ---------------------------------------------------------------------------
 import os
-import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -46,10 +43,7 @@ def run(folder, name, period):
     deck.write_text(DECK.format(period=period, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                 includes="\n".join(f".include {Path(c).resolve()}" for c in CELLS), root=Path.cwd(),
                                 step=STEP, periods=PERIODS, name=name))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b", done.stdout + done.stderr):
-        raise bench.BenchError(f"ngspice failed in {name}; see {name}.log")
+    bench.ngspice(deck)
     times, columns = bench.read_wrdata(folder / f"{name}.dat", 2)
     instants = 30.5 * period + period * np.arange(1, PERIODS + 1) - period / 16
     index = np.searchsorted(times, instants - 1e-12)
@@ -68,8 +62,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, ValueError, KeyError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    bench.script(main)
