@@ -31,14 +31,18 @@ runs are design-review make targets outside it.
      - Unit tests: the ideal ladder's output reads -302.6 dBc with its modes
        (-68.3 dBc without), and a 0.1 % third harmonic with 5 % ringing at the
        slowest pole reads -60.000 dBc. fullscale prints ``thd_floor_db``.
-       The 90 degree run is ``make review-r1``, RESULT_R1.
+       The 90 degree run is ``make review-r1``; it was not completed in this
+       revision, because a full-scale run exceeds its time limit (failure
+       note 17) and the machine was kept for continuous integration.
    * - R2
      - Unchopped PMOS loads give 2.7 mV of output offset, sigma.
      - major
      - A third chopper between each load and its cascode.
      - ``make review-r2`` (2 mV in series with one int1 load gate, no other
-       mismatch), RESULT_R2. Offset row over 6 mismatch samples in
-       ``signoff run``.
+       mismatch), run once at tt: the output mean moved 0.035 mV (limit
+       0.1 mV). That run used the netlist before the rst_n low-pass and may
+       hold the spurious resets of failure note 18. Offset row over 6
+       mismatch samples in ``signoff run``: 0.004 mV to 0.29 mV, met.
    * - R3
      - Outputs shorted in reset with the CMFB clamped leave the common mode
        undefined.
@@ -47,32 +51,41 @@ runs are design-review make targets outside it.
        vcmo pulled the reference (see the failure notes), so the outputs are
        shorted to each other and the running CMFB holds their common mode.
      - reset bench in ``signoff run``, rows reset_cm and release_cm at every
-       corner. RESULT_R3
+       corner: 15.1, 22.3 and 29.0 mV in reset and 16.1, 3.1 and 29.3 mV
+       after release at tt, ss_cold and ff_hot, missed and listed. The CMFB
+       carries the OTA's sink offset to the outputs (failure notes 10, 14).
    * - R4
      - At ss_cold the stack has no headroom for 0.25 V per device.
      - major
      - 0.2 V per device, 20 mV per chopper, lvt pair and switches.
      - ota_dc bench in ``signoff run`` at every corner, rows gain_swing
-       (60 dB at 0.37 V per side) and saturation. RESULT_R4
+       (60 dB at 0.37 V per side) and saturation: 66.0, 67.1 and 63.6 dB,
+       margins 134, 135 and 125 mV at tt, ss_cold and ff_hot, met. The
+       full-scale run at ss_cold (second half of ``make review-r4``) was
+       not run.
    * - R5
      - The CPU budget left out fault reruns and rested on reltol 1e-3.
      - major
      - Faults on short benches, rate measured before the benches were
        finished.
-     - ``make review-r5`` and the runs recorded in section 2. RESULT_R5
+     - ``make review-r5`` and the runs recorded in section 2. The
+       full-scale transient still exceeds its run limit (failure note 17).
    * - R6
      - Each OTA also charges the downstream sampling capacitors.
      - minor
      - Settling budgeted at 45 % duty with the downstream capacitors.
      - ``make review-r6`` (I2 per period at ss_cold, 45 % duty, against
-       phases ten times longer), RESULT_R6. settling row (loop.tau_us at
-       most 0.35 us) in ``signoff run``.
+       phases ten times longer) ran once, but its slow run holds a spurious
+       reset (failure note 18), so its 225 mV difference says nothing about
+       settling yet. settling row (loop.tau_us at most 0.35 us) in
+       ``signoff run``: 0.267, 0.320 and 0.211 us, met.
    * - R7
      - The hold network can leave 18 degrees of phase margin.
      - minor
      - The loop bench measures transfer and hold networks.
-     - loop bench in ``signoff run`` at every corner, worst of both networks.
-       RESULT_R7
+     - loop bench in ``signoff run`` at every corner, worst of both networks:
+       69.9, 72.6 and 68.4 degrees (common mode 76.8, 75.9 and 77.5) at tt,
+       ss_cold and ff_hot, met.
    * - R8
      - The termination correction contradicted the capacitor table.
      - minor
@@ -85,7 +98,8 @@ runs are design-review make targets outside it.
      - minor
      - Budget at ff_hot with the corner's measured unit capacitance.
      - noise bench in ``signoff run`` prints the kT/C and OTA shares, unit
-       test of one branch's kT/C. RESULT_R9
+       test of one branch's kT/C. At ff_hot the estimate is 25.3 uVrms of
+       kT/C, 21.5 uVrms of OTA noise and 33.4 uVrms in all.
    * - R10
      - The offset mean from release includes the ladder's step response.
      - minor
@@ -105,7 +119,9 @@ runs are design-review make targets outside it.
      - A whole-filter bench with a known 5 mV offset at int1's OTA input,
        chop_off asserted once in chopper state A and once in state B.
      - chopoff bench in ``signoff run`` at tt, rows chop_test and
-       chop_test_state. RESULT_C2
+       chop_test_state: asserted in state A the output reads 14.185 mV
+       against 14.185 mV expected, asserted in state B it reads -60.7 mV.
+       Both rows missed and listed.
 
 2. Simulation rate
 ==================

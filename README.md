@@ -59,7 +59,33 @@ The filter's ports are listed in the table below.
 
 ## 3. Results
 
-RESULTS_TABLE
+The figures below come from the continuous-integration run of this revision
+(`signoff run signoff/lpf.toml`), on the schematic with junction areas and
+estimated wire loads. Noise is an estimate from .noise of lpf_ota and the
+sampled-data budget. Rows marked open are listed in `signoff/pending` with
+their reasons, and rows of the model and the control logic are not built.
+
+| Row | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| gain_1k (dB) | -0.5 to 0.5 | -1.71 | -1.82 | -0.03 | open, spurious resets |
+| function, attenuation at 8 kHz (dB) | 35 or more | 34.96 | 28.13 | 41.17 | open, spurious resets |
+| thd, power, function_tt | -60 dBc, 0.65 mW, 0.5 dB | | | | open, full-scale run over its time limit |
+| noise, estimate (uVrms) | 60 or less | 29.7 | 26.5 | 33.4 | met |
+| offset, worst of 6 samples (mV) | 2 or less | 0.29 | | | met |
+| loop_pm (deg) | 60 or more | 69.9 | 72.6 | 68.4 | met |
+| cm_pm (deg) | 45 or more | 76.8 | 75.9 | 77.5 | met |
+| startup, bias ratio | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | met |
+| OTA gain, int1 network (dB) | 66 or more | 70.1 | 71.0 | 68.7 | met |
+| gain at 0.37 V per side (dB) | 60 or more | 66.0 | 67.1 | 63.6 | met |
+| settling time constant (us) | 0.35 or less | 0.267 | 0.320 | 0.211 | met |
+| non-overlap gap (ns) | 10 to 150 | 17.4 | 23.2 | 14.2 | met |
+| early-phase advance (ns) | 3 or more | 4.2 | 5.8 | 3.3 | met |
+| chopper break (ns) | -20 to -1 | -2.3 | -2.9 | -1.9 | met |
+| clock generator current (uA) | 10 or less | 3.4 | 3.2 | 3.6 | met |
+| switch resistance, 0.4 V to 1.3 V (kOhm) | 3 or less | 1.37 | 2.71 | 0.97 | met |
+| reset_cm (mV) | 10 or less | 15.1 | 22.3 | 29.0 | open |
+| release_cm (mV) | 1 or less | 16.1 | 3.1 | 29.3 | open |
+| chop_test, un-chopped offset over expected | 0.9 to 1.1 | 1.000 in state A, -4.28 in state B | | | open |
 
 ## 4. Use
 
