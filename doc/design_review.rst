@@ -162,4 +162,6 @@ used the netlist before the switches near vcmi became single devices.
 The whole-filter benches run at reltol 5e-4, inside the plan's 8 minutes a
 millisecond. With ideal pulse sources in place of lpf_clkgen the same run
 takes 1.8 minutes a millisecond at 3e-4, so the clock generator's edges set
-the rate. CI_TIME
+the rate. The whole continuous-integration run of this revision took about
+13 minutes on 8 cores, 634 s of it in the spec check. It holds no full-scale
+run, which stays a make target until it fits its run limit (failure note 17).

@@ -159,10 +159,19 @@ and the ladder restarts from zero. Probes of the clock generator show the
 second synchronizer latch (sync_2) falling while sync_1 and rst_buf stay high
 at every stored sample. The clock generator alone, at the same tolerance,
 with 1.5 pF loads and with a clock ten times slower, ran 100 to 190 periods
-without a flip. A 30 ns low-pass on rst_n did not remove it. The likely
-causes not yet told apart are a numerical flip of a bistable latch after a
-large time step, and clock feedthrough from the next latch's pass gate into
-the weakly driven latch output, which also feeds its own keep gate. The
-next attempt separates each latch's keep path from its fan-out and gives
-the clear net a buffer of its own. Until then the rows that the resets spoil
-stay on the pending list.
+without a flip. Three attempts are recorded.
+
+1. A 30 ns low-pass on rst_n (kept) did not remove the resets.
+2. A keep inverter of its own in every latch, and a buffer of its own for
+   the clear net, moved the resets but did not remove them (tt -1.55 dB at
+   1 kHz, ff_hot 34.6 dB at 8 kHz, chopoff state A -5.1 mV). It was
+   reverted, so the committed figures stay those of the run in the
+   datasheet.
+3. A 1.05 ms run of the committed design with the largest time step held to
+   a 64th of a period showed no reset, and neither did the same run of
+   attempt 2 at the normal step. The resets therefore follow the
+   simulator's time steps, which points at a numerical flip of a bistable
+   latch, but that is not proven.
+
+Until the cause is found the rows that the resets spoil stay on the pending
+list.

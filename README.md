@@ -87,6 +87,13 @@ their reasons, and rows of the model and the control logic are not built.
 | release_cm (mV) | 1 or less | 16.1 | 3.1 | 29.3 | open |
 | chop_test, un-chopped offset over expected | 0.9 to 1.1 | 1.000 in state A, -4.28 in state B | | | open |
 
+The response below was drawn by `doc/plots.py` from the same run's twotone
+records: the ideal ladder with the netlist's capacitor ratios, and the
+transistor points at 1 kHz and 8 kHz at each corner. The tt and ss_cold
+points carry the spurious resets of failure note 18.
+
+![Response](doc/response.png)
+
 ## 4. Use
 
 The project needs ngspice, Python 3 with numpy, scipy and pytest, the SKY130
