@@ -65,9 +65,9 @@ def read_wrdata(path, count):
     return times, table[:, 1::2]
 
 
-def ladder_samples(times, values, count, release=RELEASE):
+def ladder_samples(times, values, count, release=RELEASE, period=PERIOD):
     """Values a sixteenth of a period before each of `count` rising edges after release."""
-    instants = release + PERIOD * np.arange(1, count + 1) - AHEAD
+    instants = release + period * np.arange(1, count + 1) - period / 16
     if instants[-1] > times[-1] + 1e-12:
         raise BenchError(f"record ends at {times[-1]:.6g} s, before the last sample at {instants[-1]:.6g} s")
     index = np.searchsorted(times, instants - 1e-12)

@@ -10,6 +10,7 @@ import numpy as np
 from lpf import bench
 
 PERIODS = 40
+RESET   = 30.5               # periods before release, a rising edge
 STEP    = 0.525              # V per side, differential step at release
 
 # Reset lasts 30 periods so that every CMFB has settled before the step.
@@ -20,7 +21,7 @@ DECK = """* settling: input step, period {period}, duty 0.45
 .include {root}/benches/harness.spice
 .param period  = {period}
 .param duty    = 0.45
-.param release = {{30.5*period}}
+.param release = {{{reset}*period}}
 
 Vsource_p  source_p  0  PWL(0 {{common}} {{release}} {{common}} {{release+5n}} {{common+{step}}})
 Vsource_n  source_n  0  PWL(0 {{common}} {{release}} {{common}} {{release+5n}} {{common-{step}}})
@@ -42,14 +43,11 @@ def run(folder, name, period):
     deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(period=period, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                 includes="\n".join(f".include {Path(c).resolve()}" for c in CELLS), root=Path.cwd(),
-                                step=STEP, periods=PERIODS, name=name))
+                                step=STEP, periods=PERIODS, name=name, reset=RESET))
     bench.ngspice(deck)
     times, columns = bench.read_wrdata(folder / f"{name}.dat", 2)
-    instants = 30.5 * period + period * np.arange(1, PERIODS + 1) - period / 16
-    index = np.searchsorted(times, instants - 1e-12)
-    if np.max(np.abs(times[np.minimum(index, len(times) - 1)] - instants)) > 1e-9:
-        raise bench.BenchError(f"{name} has no points at the sampling instants")
-    return columns[index, 0] - columns[index, 1]
+    samples = bench.ladder_samples(times, columns, PERIODS, release=RESET * period, period=period)
+    return samples[:, 0] - samples[:, 1]
 
 
 def main():
