@@ -33,13 +33,13 @@ rfrst    freeze_rst_source  freeze_rst_n 1k
 * ---------------------------------------------------------------------------
 xmain   clk rst_n vss
 +       ph1 ph1_n ph1e ph1e_n ph2 ph2_n ph2e ph2e_n
-+       cha cha_n chb chb_n reset reset_n vdd_main vss lpf_clkgen
++       cha cha_n chb chb_n reset reset_n chop_mode vdd_main vss lpf_clkgen
 
 xfreeze clk freeze_rst_n freeze_chop_off
 +       freeze_ph1 freeze_ph1_n freeze_ph1e freeze_ph1e_n
 +       freeze_ph2 freeze_ph2_n freeze_ph2e freeze_ph2e_n
 +       freeze_cha freeze_cha_n freeze_chb freeze_chb_n
-+       freeze_reset freeze_reset_n vdd_freeze vss lpf_clkgen
++       freeze_reset freeze_reset_n freeze_chop_mode vdd_freeze vss lpf_clkgen
 
 * ---------------------------------------------------------------------------
 * Loads

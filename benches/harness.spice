@@ -6,9 +6,11 @@
 * falling edge before it. Ladder samples are taken a sixteenth of a period
 * before each rising edge, where every output holds.
 
-* A relative tolerance of 5e-4 keeps the ladder's samples within 0.05 mV rms
-* of a run at 1e-4 for a third of its time; 1e-3 leaves 0.9 mV.
-.options reltol=5e-4
+* Integrate with gear, because the trapezoidal rule flips bistable latches
+* of lpf_clkgen within one time step while their inputs hold. A relative
+* tolerance of 5e-4 keeps the ladder's samples within 0.05 mV rms of a run
+* at 1e-4; 1e-3 leaves 0.9 mV.
+.options method=gear reltol=5e-4 klu
 
 .param period  = 7.8125u
 .param duty    = 0.5

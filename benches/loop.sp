@@ -50,12 +50,12 @@ Xint5_hold     on on_n off off_n vdd vss hold     ci={ci5} cl={clh5}
 * sampling capacitors from the outputs to vcmi, each through two switches.
 * The CMFB refreshes (ph1) while its integrator transfers.
 .subckt transfer on on_n off off_n vdd vss ci=100 cb=10 cl=10
-Xbias    vbp vbpc vbn vbnc vcmi vcmo vdd vss lpf_bias
+Xbias    vbp vbpc vbn vbnc vcmc vcmi vcmo vdd vss lpf_bias
 * Bias hints, so that the operating point converges at ss_cold
 .nodeset v(vbn)=0.6 v(vbp)={vdd-0.7} v(vbpc)={vdd-0.95} v(vbnc)=0.9 v(xbias.core_g)={vdd-0.55}
 .nodeset v(out_p)={vdd/2} v(out_n)={vdd/2} v(x_a)={0.31*vdd} v(x_b)={0.31*vdd} v(cmc_x)=0.6 v(cmc_y)=0.6
 Xota     y_b y_a out_p out_n cmc_y vbp vbpc vbn vbnc on on_n off off_n vdd vss lpf_ota
-Xcmfb    out_p out_n cmc_x vcmo vbn on on_n off off_n vdd vss lpf_cmfb
+Xcmfb    out_p out_n cmc_x vcmo vcmc on on_n off off_n vdd vss lpf_cmfb
 
 XCi_a    x_a      out_p    sky130_fd_pr__cap_mim_m3_1 W={sqrt(ci*500)} L={sqrt(ci*500)}
 XCi_b    x_b      out_n    sky130_fd_pr__cap_mim_m3_1 W={sqrt(ci*500)} L={sqrt(ci*500)}
@@ -106,11 +106,11 @@ Lservo_c servo_c  cmc_x    1e12
 * open transfer switches of the branches, whose far side is reset to vcmi.
 * The CMFB shares (ph2) while its integrator holds.
 .subckt hold on on_n off off_n vdd vss ci=100 cl=0
-Xbias    vbp vbpc vbn vbnc vcmi vcmo vdd vss lpf_bias
+Xbias    vbp vbpc vbn vbnc vcmc vcmi vcmo vdd vss lpf_bias
 .nodeset v(vbn)=0.6 v(vbp)={vdd-0.7} v(vbpc)={vdd-0.95} v(vbnc)=0.9 v(xbias.core_g)={vdd-0.55}
 .nodeset v(out_p)={vdd/2} v(out_n)={vdd/2} v(x_a)={0.31*vdd} v(x_b)={0.31*vdd} v(cmc_x)=0.6 v(cmc_y)=0.6
 Xota     y_b y_a out_p out_n cmc_y vbp vbpc vbn vbnc on on_n off off_n vdd vss lpf_ota
-Xcmfb    out_p out_n cmc_x vcmo vbn off off_n on on_n vdd vss lpf_cmfb
+Xcmfb    out_p out_n cmc_x vcmo vcmc off off_n on on_n vdd vss lpf_cmfb
 
 XCi_a    x_a      out_p    sky130_fd_pr__cap_mim_m3_1 W={sqrt(ci*500)} L={sqrt(ci*500)}
 XCi_b    x_b      out_n    sky130_fd_pr__cap_mim_m3_1 W={sqrt(ci*500)} L={sqrt(ci*500)}

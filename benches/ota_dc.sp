@@ -16,7 +16,7 @@ Rcha_n   off_pad cha_n  100
 Rchb     off_pad chb    100
 Rchb_n   on_pad  chb_n  100
 
-Xbias    vbp vbpc vbn vbnc vcmi vcmo vdd vss lpf_bias
+Xbias    vbp vbpc vbn vbnc vcmc vcmi vcmo vdd vss lpf_bias
 .nodeset v(vbn)=0.6 v(vbp)={vdd-0.7} v(vbpc)={vdd-0.95} v(vbnc)=0.9 v(xbias.core_g)={vdd-0.55}
 
 * ---------------------------------------------------------------------------

@@ -23,7 +23,7 @@ Xslow    vdd_slow 0 loaded_bias
 * The OTAs hang on the bias lines with their inputs at vcmi and cmc tied to
 * vbn, as in reset. Chopper in state A.
 .subckt loaded_bias vdd vss
-Xbias    vbp vbpc vbn vbnc vcmi vcmo vdd vss lpf_bias
+Xbias    vbp vbpc vbn vbnc vcmc vcmi vcmo vdd vss lpf_bias
 Xota1    vcmi vcmi out1_p out1_n vbn vbp vbpc vbn vbnc vdd vss vss vdd vdd vss lpf_ota
 Xota2    vcmi vcmi out2_p out2_n vbn vbp vbpc vbn vbnc vdd vss vss vdd vdd vss lpf_ota
 Xota3    vcmi vcmi out3_p out3_n vbn vbp vbpc vbn vbnc vdd vss vss vdd vdd vss lpf_ota

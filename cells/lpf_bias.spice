@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * lpf_bias.spice   Constant-gm bias and common-mode references
 * ---------------------------------------------------------------------------
-.subckt lpf_bias vbp vbpc vbn vbnc vcmi vcmo vdd vss
+.subckt lpf_bias vbp vbpc vbn vbnc vcmc vcmi vcmo vdd vss
 
 * ---------------------------------------------------------------------------
 * Constant-gm core
@@ -63,6 +63,13 @@ XMvbpc_p    vbpc    vbpc    shift_p vdd  sky130_fd_pr__pfet_01v8_lvt W=5 L=2 nf=
 XMvbpc_n    vbpc    vbn     vss     vss  sky130_fd_pr__nfet_01v8_lvt W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ---------------------------------------------------------------------------
+* CMFB reference
+* ---------------------------------------------------------------------------
+* a copy of vbn, tail unit into the sink unit at 2 uA
+XMvcmc_p    vcmc    vbp     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMvcmc_n    vcmc    vcmc    vss     vss  sky130_fd_pr__nfet_01v8_lvt W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* ---------------------------------------------------------------------------
 * Common-mode references
 * ---------------------------------------------------------------------------
 * One string of 16 units, about 10 uA at tt: vcmo at 8/16 and vcmi at 5/16 of
@@ -95,5 +102,6 @@ XCvbp       vbp     vdd     sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=2
 XCvbpc      vbpc    vdd     sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=2
 XCvbn       vbn     vss     sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=2
 XCvbnc      vbnc    vss     sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=2
+XCvcmc      vcmc    vss     sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=2
 
 .ends lpf_bias

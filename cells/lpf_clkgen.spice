@@ -75,7 +75,7 @@ Xout_n pre_2 out_n vdd vss lpf_clkgen_inv wn=3    wp=8
 * Clock generator
 * ---------------------------------------------------------------------------
 .subckt lpf_clkgen clk rst_n chop_off ph1 ph1_n ph1e ph1e_n ph2 ph2_n ph2e ph2e_n
-+ cha cha_n chb chb_n reset reset_n vdd vss
++ cha cha_n chb chb_n reset reset_n chop_mode vdd vss
 
 * input buffers
 Xclk_1    clk       clk_n1    vdd vss lpf_clkgen_inv
@@ -88,6 +88,7 @@ Xrst_1    rst_rc    rst_b     vdd vss lpf_clkgen_inv
 Xrst_2    rst_b     rst_buf   vdd vss lpf_clkgen_inv
 Xchop_1   chop_off  chop_n1   vdd vss lpf_clkgen_inv
 Xchop_2   chop_n1   chop_buf  vdd vss lpf_clkgen_inv
+Xchop_3   chop_n1   chop_mode vdd vss lpf_clkgen_inv
 
 * phase requests, each waits for the other line to fall
 Xreq_1    clk_n1    wait_2    early_1  vdd vss lpf_clkgen_nor2

@@ -1,10 +1,10 @@
 * ---------------------------------------------------------------------------
 * lpf_cmfb.spice   Switched-capacitor common-mode feedback
 * ---------------------------------------------------------------------------
-* Cs is refreshed to vcmo and vbn while ph1 is high and shared with Cc while
+* Cs is refreshed to vcmo and vcmc while ph1 is high and shared with Cc while
 * ph2 is high. The integrators pass their transfer phase as ph1, so the
 * settling OTA never carries Cs.
-.subckt lpf_cmfb outp outn cmc vcmo vbn ph1 ph1_n ph2 ph2_n vdd vss
+.subckt lpf_cmfb outp outn cmc vcmo vcmc ph1 ph1_n ph2 ph2_n vdd vss
 
 * ---------------------------------------------------------------------------
 * Sense capacitors, 1 unit a side
@@ -25,8 +25,8 @@ XCswitch_n2  top_n    bottom_n sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
 * refresh
 Xrefresh_bp  bottom_p vcmo     ph1   ph1_n   vdd vss lpf_tg
 Xrefresh_bn  bottom_n vcmo     ph1   ph1_n   vdd vss lpf_tg
-XMrefresh_tp      top_p          ph1   vbn      vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMrefresh_tn      top_n          ph1   vbn      vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrefresh_tp      top_p          ph1   vcmc     vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrefresh_tn      top_n          ph1   vcmc     vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * share
 Xshare_bp    bottom_p outp     ph2   ph2_n   vdd vss lpf_tg

@@ -5,14 +5,14 @@
 * input), sumn the one that moves outn. Top-plate and summing-node switches
 * stay near vcmi, so each is a single nfet_01v8_lvt (W 2, L 0.15).
 * Transfers in ph2, samples in ph1.
-.subckt lpf_int2 v1p v1n v3p v3n outp outn vcmi vcmo vbp vbpc vbn vbnc
+.subckt lpf_int2 v1p v1n v3p v3n outp outn vcmi vcmo vbp vbpc vbn vbnc vcmc
 + ph1 ph1_n ph1e ph1e_n ph2 ph2_n ph2e ph2e_n cha cha_n chb chb_n reset reset_n vdd vss
 
 * ---------------------------------------------------------------------------
 * Amplifier, common-mode feedback and arrays
 * ---------------------------------------------------------------------------
 Xota    sumn sump outp outn cmc vbp vbpc vbn vbnc cha cha_n chb chb_n vdd vss lpf_ota
-Xcmfb   outp outn cmc vcmo vbn ph2 ph2_n ph1 ph1_n vdd vss                   lpf_cmfb
+Xcmfb   outp outn cmc vcmo vcmc ph2 ph2_n ph1 ph1_n vdd vss                   lpf_cmfb
 Xcaps   sump outp sumn outn
 +       from1_top_p from1_bottom_p from1_top_n from1_bottom_n
 +       from3_top_p from3_bottom_p from3_top_n from3_bottom_n                  lpf_caps2

@@ -5,14 +5,14 @@
 * input), sumn the one that moves outn. Top-plate and summing-node switches
 * stay near vcmi, so each is a single nfet_01v8_lvt (W 2, L 0.15).
 * Transfers in ph1, samples in ph2.
-.subckt lpf_int3 i2p i2n i4p i4n outp outn vcmi vcmo vbp vbpc vbn vbnc
+.subckt lpf_int3 i2p i2n i4p i4n outp outn vcmi vcmo vbp vbpc vbn vbnc vcmc
 + ph1 ph1_n ph1e ph1e_n ph2 ph2_n ph2e ph2e_n cha cha_n chb chb_n reset reset_n vdd vss
 
 * ---------------------------------------------------------------------------
 * Amplifier, common-mode feedback and arrays
 * ---------------------------------------------------------------------------
 Xota    sumn sump outp outn cmc vbp vbpc vbn vbnc cha cha_n chb chb_n vdd vss lpf_ota
-Xcmfb   outp outn cmc vcmo vbn ph1 ph1_n ph2 ph2_n vdd vss                   lpf_cmfb
+Xcmfb   outp outn cmc vcmo vcmc ph1 ph1_n ph2 ph2_n vdd vss                   lpf_cmfb
 Xcaps   sump outp sumn outn
 +       from2_top_p from2_bottom_p from2_top_n from2_bottom_n
 +       from4_top_p from4_bottom_p from4_top_n from4_bottom_n                  lpf_caps3

@@ -6,22 +6,22 @@
 * ---------------------------------------------------------------------------
 * Bias and clocks
 * ---------------------------------------------------------------------------
-Xbias   vbp vbpc vbn vbnc vcmi vcmo vdd vss lpf_bias
+Xbias   vbp vbpc vbn vbnc vcmc vcmi vcmo vdd vss lpf_bias
 Xclock  clk rst_n chop_off ph1 ph1_n ph1e ph1e_n ph2 ph2_n ph2e ph2e_n
-+       cha cha_n chb chb_n reset reset_n vdd vss lpf_clkgen
++       cha cha_n chb chb_n reset reset_n chop_mode vdd vss lpf_clkgen
 
 * ---------------------------------------------------------------------------
 * Ladder
 * ---------------------------------------------------------------------------
-Xint1   inp inn i2p i2n v1p v1n   vcmi vcmo vbp vbpc vbn vbnc
+Xint1   inp inn i2p i2n v1p v1n   vcmi vcmo vbp vbpc vbn vbnc vcmc
 +       ph1 ph1_n ph1e ph1e_n ph2 ph2_n ph2e ph2e_n cha cha_n chb chb_n reset reset_n vdd vss lpf_int1
-Xint2   v1p v1n v3p v3n i2p i2n   vcmi vcmo vbp vbpc vbn vbnc
+Xint2   v1p v1n v3p v3n i2p i2n   vcmi vcmo vbp vbpc vbn vbnc vcmc
 +       ph1 ph1_n ph1e ph1e_n ph2 ph2_n ph2e ph2e_n cha cha_n chb chb_n reset reset_n vdd vss lpf_int2
-Xint3   i2p i2n i4p i4n v3p v3n   vcmi vcmo vbp vbpc vbn vbnc
+Xint3   i2p i2n i4p i4n v3p v3n   vcmi vcmo vbp vbpc vbn vbnc vcmc
 +       ph1 ph1_n ph1e ph1e_n ph2 ph2_n ph2e ph2e_n cha cha_n chb chb_n reset reset_n vdd vss lpf_int3
-Xint4   v3p v3n outp outn i4p i4n vcmi vcmo vbp vbpc vbn vbnc
+Xint4   v3p v3n outp outn i4p i4n vcmi vcmo vbp vbpc vbn vbnc vcmc
 +       ph1 ph1_n ph1e ph1e_n ph2 ph2_n ph2e ph2e_n cha cha_n chb chb_n reset reset_n vdd vss lpf_int4
-Xint5   i4p i4n outp outn         vcmi vcmo vbp vbpc vbn vbnc
+Xint5   i4p i4n outp outn         vcmi vcmo vbp vbpc vbn vbnc vcmc
 +       ph1 ph1_n ph1e ph1e_n ph2 ph2_n ph2e ph2e_n cha cha_n chb chb_n reset reset_n vdd vss lpf_int5
 
 * ---------------------------------------------------------------------------
@@ -47,6 +47,7 @@ Cwire_vbp      vbp     vss  60f
 Cwire_vbpc     vbpc    vss  60f
 Cwire_vbn      vbn     vss  60f
 Cwire_vbnc     vbnc    vss  60f
+Cwire_vcmc     vcmc    vss  60f
 Cwire_vcmi     vcmi    vss  60f
 Cwire_vcmo     vcmo    vss  60f
 Cwire_v1p      v1p     vss  60f
