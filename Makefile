@@ -17,8 +17,7 @@ all: gmid
 # Main job and tests
 # ---------------------------------------------------------------------------
 filter:
-	$(SIGNOFF) sim $(REVIEW) fullscale --corner tt
-	$(SIGNOFF) sim $(CONFIG) twotone --corner tt
+	$(SIGNOFF) sim $(CONFIG) fullscale --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -49,7 +48,7 @@ review-r2:
 
 review-r4:
 	$(SIGNOFF) sim $(CONFIG) ota_dc --corner ss_cold
-	$(SIGNOFF) sim $(REVIEW) fullscale --corner ss_cold
+	$(SIGNOFF) sim $(CONFIG) fullscale --corner ss_cold
 
 review-r5:
 	$(SIGNOFF) sim $(REVIEW) rate_coarse --corner tt

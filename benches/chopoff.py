@@ -27,12 +27,12 @@ Vsource_p  source_p  0  {{common}}
 Vsource_n  source_n  0  {{common}}
 Vchop      chop_pad  0  PWL(0 0 {{assert}} 0 {{assert+5n}} {{vdd}})
 
-.options interp
+.save v(outp) v(outn) v(xfilter.cha) v(xfilter.chb) v(xfilter.reset) v(chop_off)
 .tran {{period/16}} {{assert+{length}}}
 
 .control
 run
-wrdata chopoff_{state}.dat v(outp) v(outn) v(xfilter.cha) v(xfilter.chb)
+wrdata chopoff_{state}.dat v(outp) v(outn) v(xfilter.cha) v(xfilter.chb) v(xfilter.reset) v(chop_off)
 .endc
 .end
 """
@@ -56,7 +56,7 @@ def run(folder, state, assert_periods, int1):
                                 int1=int1, includes="\n".join(f".include {Path(c).resolve()}" for c in CELLS),
                                 root=Path.cwd(), assert_periods=assert_periods, length=LENGTH))
     bench.ngspice(deck)
-    return bench.read_wrdata(folder / f"chopoff_{state}.dat", 4)
+    return bench.read_wrdata(folder / f"chopoff_{state}.dat", 6)
 
 
 def main():
@@ -67,9 +67,10 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     modes = bench.mode_list(coefficients)
-    ratios, frozen = [], 1
+    ratios, frozen, faults = [], 1, 0
     for state, assert_periods in (("a", 0.5), ("b", 1.5)):
         times, columns = run(folder, state, assert_periods, int1)
+        faults += bench.clock_faults(times, columns[:, 4], columns[:, 2], columns[:, 3], chop_off=columns[:, 5])
         settle = bench.RELEASE + (assert_periods + 2) * bench.PERIOD
         after = times >= settle
         cha, chb = columns[after, 2] > vdd / 2, columns[after, 3] > vdd / 2
@@ -90,6 +91,7 @@ def main():
 
     print(f"expected_mv = {expected * 1e3:.3f}")
     print(f"frozen = {frozen}")
+    print(f"clock_faults = {faults}")
     print(f"unchopped_ratio = {max(ratios, key=lambda ratio: abs(ratio - 1)):.4f}")
 
 

@@ -20,7 +20,8 @@ def main():
     arguments = parser.parse_args()
 
     folder = bench.run_folder()
-    times, columns = bench.read_wrdata(folder / "fullscale.dat", 4)
+    times, columns = bench.read_wrdata(folder / "fullscale.dat", 7)
+    print(f"clock_faults = {bench.clock_faults(times, *columns[:, 4:7].T)}")
     samples = bench.ladder_samples(times, columns, PERIODS)
     output = samples[-WINDOW:, 0] - samples[-WINDOW:, 1]
     source = samples[-WINDOW:, 2] - samples[-WINDOW:, 3]

@@ -16,10 +16,10 @@ Vsource_p  source_p  0  {common}
 Vsource_n  source_n  0  {common}
 Vchop      chop_pad  0  0
 
-.options interp
+.save v(outp) v(outn) v(xfilter.reset) v(xfilter.cha) v(xfilter.chb)
 .tran {period/16} {release+length}
 
 .control
 run
-wrdata offset.dat v(outp) v(outn)
+wrdata offset.dat v(outp) v(outn) v(xfilter.reset) v(xfilter.cha) v(xfilter.chb)
 .endc

@@ -7,7 +7,8 @@ from lpf import bench, offset
 
 
 def main():
-    times, columns = bench.read_wrdata(bench.run_folder() / "offset.dat", 2)
+    times, columns = bench.read_wrdata(bench.run_folder() / "offset.dat", 5)
+    print(f"clock_faults = {bench.clock_faults(times, *columns[:, 2:5].T)}")
     keep = times >= bench.RELEASE
     difference = columns[keep, 0] - columns[keep, 1]
     value = offset.output_offset(times[keep], difference, 2 * bench.PERIOD, periods=32)

@@ -15,11 +15,12 @@ Vsource_p  source_p  0  {common}
 Vsource_n  source_n  0  {common}
 Vchop      chop_pad  0  0
 
-.options interp
+.save v(xfilter.v1p) v(xfilter.v1n) v(xfilter.i2p) v(xfilter.i2n) v(xfilter.v3p) v(xfilter.v3n)
++ v(xfilter.i4p) v(xfilter.i4n) v(outp) v(outn) v(xfilter.vcmo) v(xfilter.reset) v(xfilter.cha) v(xfilter.chb)
 .tran {period/16} {release+6*period}
 
 .control
 run
 wrdata reset.dat v(xfilter.v1p) v(xfilter.v1n) v(xfilter.i2p) v(xfilter.i2n) v(xfilter.v3p) v(xfilter.v3n)
-+ v(xfilter.i4p) v(xfilter.i4n) v(outp) v(outn) v(xfilter.vcmo)
++ v(xfilter.i4p) v(xfilter.i4n) v(outp) v(outn) v(xfilter.vcmo) v(xfilter.reset) v(xfilter.cha) v(xfilter.chb)
 .endc

@@ -13,7 +13,8 @@ AFTER   = 20e-6
 
 
 def main():
-    times, columns = bench.read_wrdata(bench.run_folder() / "reset.dat", 11)
+    times, columns = bench.read_wrdata(bench.run_folder() / "reset.dat", 14)
+    print(f"clock_faults = {bench.clock_faults(times, *columns[:, 11:14].T)}")
     before = 25 - 1
     samples = bench.ladder_samples(times, columns, before + 6, release=bench.PERIOD / 2)
     instants = bench.PERIOD / 2 + bench.PERIOD * np.arange(1, before + 7) - bench.AHEAD

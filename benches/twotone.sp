@@ -20,10 +20,10 @@ Vsource_n  source_n  tone_n  SIN({common} {-amplitude} 1k {release})
 Vtone_n    tone_n    0       SIN(0        {-amplitude} 8k {release})
 Vchop      chop_pad  0  0
 
-.options interp
+.save v(outp) v(outn) v(inp) v(inn) v(xfilter.reset) v(xfilter.cha) v(xfilter.chb)
 .tran {period/16} {release+length}
 
 .control
 run
-wrdata twotone.dat v(outp) v(outn) v(inp) v(inn)
+wrdata twotone.dat v(outp) v(outn) v(inp) v(inn) v(xfilter.reset) v(xfilter.cha) v(xfilter.chb)
 .endc

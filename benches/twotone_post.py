@@ -13,7 +13,8 @@ WINDOW  = 256
 
 def main():
     folder = bench.run_folder()
-    times, columns = bench.read_wrdata(folder / "twotone.dat", 4)
+    times, columns = bench.read_wrdata(folder / "twotone.dat", 7)
+    print(f"clock_faults = {bench.clock_faults(times, *columns[:, 4:7].T)}")
     samples = bench.ladder_samples(times, columns, PERIODS)
     output = samples[-WINDOW:, 0] - samples[-WINDOW:, 1]
     source = samples[-WINDOW:, 2] - samples[-WINDOW:, 3]

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lpf import ladder, netlist
+from lpf import clocks, ladder, netlist
 
 PERIOD  = 1 / ladder.CLOCK
 RELEASE = 8.5 * PERIOD
@@ -66,15 +66,23 @@ def read_wrdata(path, count):
 
 
 def ladder_samples(times, values, count, release=RELEASE, period=PERIOD):
-    """Values a sixteenth of a period before each of `count` rising edges after release."""
+    """Values a sixteenth of a period before each of `count` rising edges after
+    release, interpolated linearly between the simulator's own time points."""
     instants = release + period * np.arange(1, count + 1) - period / 16
     if instants[-1] > times[-1] + 1e-12:
         raise BenchError(f"record ends at {times[-1]:.6g} s, before the last sample at {instants[-1]:.6g} s")
-    index = np.searchsorted(times, instants - 1e-12)
-    index = np.clip(index, 0, len(times) - 1)
-    if np.max(np.abs(times[index] - instants)) > 1e-9:
-        raise BenchError("the record has no point at the sampling instants; run with .options interp and a step of period/16")
-    return values[index]
+    if instants[0] < times[0]:
+        raise BenchError(f"record starts at {times[0]:.6g} s, after the first sample at {instants[0]:.6g} s")
+    values = np.asarray(values, dtype=float)
+    return np.column_stack([np.interp(instants, times, column) for column in values.reshape(len(times), -1).T])
+
+
+def clock_faults(times, reset, cha, chb, chop_off=None):
+    """Clock faults of a whole-filter record, judged at half the corner's supply."""
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not vdd:
+        raise BenchError("SIGNOFF_VDD is not set, so the clock lines have no threshold")
+    return clocks.count_faults(times, reset, cha, chb, PERIOD, float(vdd) / 2, chop_off=chop_off).total
 
 
 def netlist_coefficients(folder):

@@ -19,14 +19,16 @@ Vsource_p  source_p  0  SIN({common} {amplitude}  {tone} {release} 0 90)
 Vsource_n  source_n  0  SIN({common} {-amplitude} {tone} {release} 0 90)
 Vchop      chop_pad  0  0
 
-.options interp
+.save v(outp) v(outn) v(inp) v(inn) v(xfilter.reset) v(xfilter.cha) v(xfilter.chb) v(charge)
 .tran {period/16} {release+length}
 
-.meas tran charge_start find v(charge) at={release+length-2m}
-.meas tran charge_end   find v(charge) at={release+length}
+* The window ends a period before the stop time, which ngspice's find
+* reports as out of interval.
+.meas tran charge_start find v(charge) at={release+length-period-2m}
+.meas tran charge_end   find v(charge) at={release+length-period}
 .meas tran power_mw     param='(charge_end-charge_start)/2m*vdd*1e3'
 
 .control
 run
-wrdata fullscale.dat v(outp) v(outn) v(inp) v(inn)
+wrdata fullscale.dat v(outp) v(outn) v(inp) v(inn) v(xfilter.reset) v(xfilter.cha) v(xfilter.chb)
 .endc

@@ -46,9 +46,20 @@ def test_samples_land_before_each_edge(tmp_path):
     assert np.allclose(samples[:, 1], -expected, rtol=0, atol=1e-15)
 
 
-def test_samples_off_grid_fail():
-    times = np.linspace(0, 3 * bench.RELEASE, 777)
-    with pytest.raises(bench.BenchError, match="no point at the sampling instants"):
+def test_samples_between_points_interpolate():
+    # a ramp on uneven points, none of them at a sampling instant
+    times = np.cumsum(np.tile([0.3, 1.1, 0.7], 300)) * bench.PERIOD / 13
+    values = np.column_stack([2e4 * times + 0.5, -3e4 * times])
+    samples = bench.ladder_samples(times, values, 4)
+    expected = bench.RELEASE + bench.PERIOD * np.arange(1, 5) - bench.AHEAD
+    assert samples.shape == (4, 2)
+    assert np.allclose(samples[:, 0], 2e4 * expected + 0.5, rtol=1e-12, atol=0)
+    assert np.allclose(samples[:, 1], -3e4 * expected, rtol=1e-12, atol=0)
+
+
+def test_samples_before_record_fail():
+    times = np.linspace(bench.RELEASE + bench.PERIOD, 3 * bench.RELEASE, 777)
+    with pytest.raises(bench.BenchError, match="after the first sample"):
         bench.ladder_samples(times, np.zeros((777, 1)), 4)
 
 
