@@ -38,7 +38,7 @@ capacitors:
 # ---------------------------------------------------------------------------
 # Design-review runs, recorded in doc/design_review.rst
 # ---------------------------------------------------------------------------
-.PHONY: review-r1 review-r2 review-r4 review-r5 review-r6
+.PHONY: review-r1 review-r2 review-r4 review-r5 review-r6 review-tolerance crossings offset-mc
 
 review-r1:
 	$(SIGNOFF) sim $(REVIEW) fullscale_90 --corner tt
@@ -54,5 +54,20 @@ review-r5:
 	$(SIGNOFF) sim $(REVIEW) rate_coarse --corner tt
 	$(SIGNOFF) sim $(REVIEW) rate_fine --corner tt
 
+review-tolerance:
+	$(SIGNOFF) sim $(REVIEW) tolerance --corner tt
+
 review-r6:
 	$(SIGNOFF) sim $(REVIEW) settling --corner ss_cold
+
+# ---------------------------------------------------------------------------
+# Crossings of the ranges and the long mismatch run
+# ---------------------------------------------------------------------------
+CROSSINGS        := ss_low_cold,ff_low_hot,ss_passives_low,ff_passives_high
+CROSSING_BENCHES := tg_ron ota_dc loop startup clock noise reset
+
+crossings:
+	$(SIGNOFF) sim review/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 4 --out build/signoff/crossings
+
+offset-mc:
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 30 -j $(shell nproc) --out build/signoff/offset-mc
