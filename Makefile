@@ -71,3 +71,4 @@ crossings:
 
 offset-mc:
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 30 -j $(shell nproc) --out build/signoff/offset-mc
+	$(PYTHON) review/offset_stats.py build/signoff/offset-mc

@@ -11,8 +11,9 @@ def main():
     print(f"clock_faults = {bench.clock_faults(times, *columns[:, 2:5].T)}")
     keep = times >= bench.RELEASE
     difference = columns[keep, 0] - columns[keep, 1]
-    value = offset.output_offset(times[keep], difference, 2 * bench.PERIOD, periods=32)
-    print(f"offset_mv = {value * 1e3:.4f}")
+    signed = offset.window_mean(times[keep], difference, 2 * bench.PERIOD, periods=32)
+    print(f"offset_signed_mv = {signed * 1e3:.4f}")
+    print(f"offset_mv = {offset.output_offset(times[keep], difference, 2 * bench.PERIOD, periods=32) * 1e3:.4f}")
 
 
 if __name__ == "__main__":
