@@ -1,4 +1,4 @@
-* loop: differential and common-mode loop gain of every integrator's OTA
+* loop: differential and common-mode loop gain of every integrator's OTA, and of the vcmc replica loop
 * ---------------------------------------------------------------------------
 * loop.sp   Loop gain in transfer and hold networks
 * ---------------------------------------------------------------------------
@@ -42,6 +42,8 @@ Xint2_hold     on on_n off off_n vdd vss hold     ci={ci2} cl={clh2}
 Xint3_hold     on on_n off off_n vdd vss hold     ci={ci3} cl={clh3}
 Xint4_hold     on on_n off off_n vdd vss hold     ci={ci4} cl={clh4}
 Xint5_hold     on on_n off off_n vdd vss hold     ci={ci5} cl={clh5}
+Xreplica_refresh on on_n off off_n vdd vss replica
+Xreplica_share   off off_n on on_n vdd vss replica
 
 * ---------------------------------------------------------------------------
 * Transfer network
@@ -50,7 +52,7 @@ Xint5_hold     on on_n off off_n vdd vss hold     ci={ci5} cl={clh5}
 * sampling capacitors from the outputs to vcmi, each through two switches.
 * The CMFB refreshes (ph1) while its integrator transfers.
 .subckt transfer on on_n off off_n vdd vss ci=100 cb=10 cl=10
-Xbias    vbp vbpc vbn vbnc vcmc vcmi vcmo vdd vss lpf_bias
+Xbias    vbp vbpc vbn vbnc vcmc vcmc vcmi vcmo vdd vss lpf_bias
 * Bias hints, so that the operating point converges at ss_cold
 .nodeset v(vbn)=0.6 v(vbp)={vdd-0.7} v(vbpc)={vdd-0.95} v(vbnc)=0.9 v(xbias.core_g)={vdd-0.55}
 .nodeset v(out_p)={vdd/2} v(out_n)={vdd/2} v(x_a)={0.31*vdd} v(x_b)={0.31*vdd} v(cmc_x)=0.6 v(cmc_y)=0.6
@@ -89,11 +91,11 @@ Iinj_cm  vss      cmc_y    dc 0 ac 0
 
 * The summing nodes and cmc have no DC path in this network. A servo through
 * a large inductor sets their operating point and is open above 1 mHz. The
-* cmc servo holds cmc - vbn = out_cm - vcmo, the balance that the switched
+* cmc servo holds cmc - vcmc = out_cm - vcmo, the balance that the switched
 * capacitors of the CMFB settle to.
 Eservo_a servo_a  vss      vol='v(vcmi)+5*(v(out_p)-v(out_n))'
 Eservo_b servo_b  vss      vol='v(vcmi)-5*(v(out_p)-v(out_n))'
-Eservo_c servo_c  vss      vol='v(vbn)+(v(out_p)+v(out_n))/2-v(vcmo)'
+Eservo_c servo_c  vss      vol='v(vcmc)+(v(out_p)+v(out_n))/2-v(vcmo)'
 Lservo_a servo_a  x_a      1e12
 Lservo_b servo_b  x_b      1e12
 Lservo_c servo_c  cmc_x    1e12
@@ -106,7 +108,7 @@ Lservo_c servo_c  cmc_x    1e12
 * open transfer switches of the branches, whose far side is reset to vcmi.
 * The CMFB shares (ph2) while its integrator holds.
 .subckt hold on on_n off off_n vdd vss ci=100 cl=0
-Xbias    vbp vbpc vbn vbnc vcmc vcmi vcmo vdd vss lpf_bias
+Xbias    vbp vbpc vbn vbnc vcmc vcmc vcmi vcmo vdd vss lpf_bias
 .nodeset v(vbn)=0.6 v(vbp)={vdd-0.7} v(vbpc)={vdd-0.95} v(vbnc)=0.9 v(xbias.core_g)={vdd-0.55}
 .nodeset v(out_p)={vdd/2} v(out_n)={vdd/2} v(x_a)={0.31*vdd} v(x_b)={0.31*vdd} v(cmc_x)=0.6 v(cmc_y)=0.6
 Xota     y_b y_a out_p out_n cmc_y vbp vbpc vbn vbnc on on_n off off_n vdd vss lpf_ota
@@ -141,11 +143,34 @@ Iinj_cm  vss      cmc_y    dc 0 ac 0
 
 Eservo_a servo_a  vss      vol='v(vcmi)+5*(v(out_p)-v(out_n))'
 Eservo_b servo_b  vss      vol='v(vcmi)-5*(v(out_p)-v(out_n))'
-Eservo_c servo_c  vss      vol='v(vbn)+(v(out_p)+v(out_n))/2-v(vcmo)'
+Eservo_c servo_c  vss      vol='v(vcmc)+(v(out_p)+v(out_n))/2-v(vcmo)'
 Lservo_a servo_a  x_a      1e12
 Lservo_b servo_b  x_b      1e12
 Lservo_c servo_c  cmc_x    1e12
 .ends hold
+
+* ---------------------------------------------------------------------------
+* Replica loop
+* ---------------------------------------------------------------------------
+* The loop of lpf_bias is broken between its amplifier's output (vcmc) and the
+* replica's control gate (vcmc_return). vcmc carries the switched capacitors
+* of all five CMFBs, refreshing (8 pF more than any clock phase connects) or
+* sharing (none), and the worse margin counts. The CMFBs' other pins sit at
+* their balance.
+.subckt replica refresh refresh_n share share_n vdd vss
+Xbias    vbp vbpc vbn vbnc vcmc_x vcmc_y vcmi vcmo vdd vss lpf_bias
+.nodeset v(vbn)=0.6 v(vbp)={vdd-0.7} v(vbpc)={vdd-0.95} v(vbnc)=0.9 v(xbias.core_g)={vdd-0.55}
+
+Xcmfb1   vcmo vcmo vbn vcmo vcmc_x refresh refresh_n share share_n vdd vss lpf_cmfb
+Xcmfb2   vcmo vcmo vbn vcmo vcmc_x refresh refresh_n share share_n vdd vss lpf_cmfb
+Xcmfb3   vcmo vcmo vbn vcmo vcmc_x refresh refresh_n share share_n vdd vss lpf_cmfb
+Xcmfb4   vcmo vcmo vbn vcmo vcmc_x refresh refresh_n share share_n vdd vss lpf_cmfb
+Xcmfb5   vcmo vcmo vbn vcmo vcmc_x refresh refresh_n share share_n vdd vss lpf_cmfb
+Cwire    vcmc_x   vss      60f
+
+Vinj_r   vcmc_y   vcmc_x   dc 0 ac 0
+Iinj_r   vss      vcmc_y   dc 0 ac 0
+.ends replica
 
 * ---------------------------------------------------------------------------
 * Analysis
@@ -154,6 +179,7 @@ Lservo_c servo_c  cmc_x    1e12
 set transfer = ( int1_transfer int2_transfer int3_transfer int4_transfer int5_transfer )
 set hold = ( int1_hold int2_hold int3_hold int4_hold int5_hold )
 set networks = ( $transfer $hold )
+set replicas = ( replica_refresh replica_share )
 op
 
 * Voltage injection, then current injection. Differential and CM
@@ -165,6 +191,9 @@ foreach net $networks
   alter @v.x{$net}.vinj_b[acphase] = 180
   alter @v.x{$net}.vinj_cm[acmag] = 1
 end
+foreach net $replicas
+  alter @v.x{$net}.vinj_r[acmag] = 1
+end
 ac dec 20 10 1g
 foreach net $networks
   alter @v.x{$net}.vinj_a[acmag] = 0
@@ -175,6 +204,10 @@ foreach net $networks
   alter @i.x{$net}.iinj_b[acphase] = 180
   alter @i.x{$net}.iinj_cm[acmag] = 1
 end
+foreach net $replicas
+  alter @v.x{$net}.vinj_r[acmag] = 0
+  alter @i.x{$net}.iinj_r[acmag] = 1
+end
 ac dec 20 10 1g
 
 * Worst margins start high, so any network that fails pulls them down.
@@ -182,6 +215,7 @@ let pm_deg    = 999
 let cm_pm_deg = 999
 let gain_db   = 999
 let tau_us    = 0
+let vcmc_pm_deg = 999
 
 * mode 1 is the differential loop, mode 2 the common-mode loop
 foreach net $networks
@@ -254,6 +288,50 @@ foreach net $networks
   end
 end
 
+* replica loop, broken at vcmc
+foreach net $replicas
+  let tv = -ac1.v(x{$net}.vcmc_x)/ac1.v(x{$net}.vcmc_y)
+  let ix = ac2.i(v.x{$net}.vinj_r)
+  let ti = ix/(1-ix)
+  let loop = (tv*ti-1)/(tv+ti+2)
+  let magnitude = mag(loop)
+  let phase = 180/pi*cph(loop)
+  let count = length(magnitude)
+  let margin = 0
+  let crossing = 0
+
+  * Its dominant pole lies near 1 Hz, so at 10 Hz negative feedback already
+  * reads about -85 degrees.
+  if magnitude[0] gt 1 and phase[0] gt -135 and phase[0] lt 45
+    let margin = 999
+    let k = 1
+    while k lt count
+      if magnitude[k-1] ge 1 and magnitude[k] lt 1
+        let share = (magnitude[k-1]-1)/(magnitude[k-1]-magnitude[k])
+        let cross_margin = 180+phase[k-1]+share*(phase[k]-phase[k-1])
+        if cross_margin lt margin
+          let margin = cross_margin
+        end
+        if crossing eq 0
+          let crossing = real(frequency[k-1])+share*real(frequency[k]-frequency[k-1])
+        end
+      end
+      let k = k+1
+    end
+    if crossing eq 0
+      let margin = 0
+    end
+  end
+  let ugf = crossing/1e3
+  let gain = db(magnitude[0])
+  echo pm_{$net} = $&margin
+  echo ugf_khz_{$net} = $&ugf
+  echo gain_db_{$net} = $&gain
+  if margin lt vcmc_pm_deg
+    let vcmc_pm_deg = margin
+  end
+end
+
 * settling time constant of the transfer networks, from the crossover
 foreach int 1 2 3 4 5
   let tau = tau_int{$int}_transfer
@@ -267,5 +345,6 @@ echo pm_deg = $&pm_deg
 echo cm_pm_deg = $&cm_pm_deg
 echo gain_db = $&gain_db
 echo tau_us = $&tau_us
+echo vcmc_pm_deg = $&vcmc_pm_deg
 .endc
 .end

@@ -22,7 +22,7 @@ DECK = """* lpf_ota noise at {corner}
 .include {netlist}
 
 Vdd      vdd    0  {{vdd}}
-Xbias    vbp vbpc vbn vbnc vcmc vcmi vcmo vdd 0 lpf_bias
+Xbias    vbp vbpc vbn vbnc vcmc vcmc vcmi vcmo vdd 0 lpf_bias
 
 * chopper held in state A
 Vcha     cha    0  {{vdd}}

@@ -16,7 +16,7 @@ Rcha_n   off_pad cha_n  100
 Rchb     off_pad chb    100
 Rchb_n   on_pad  chb_n  100
 
-Xbias    vbp vbpc vbn vbnc vcmc vcmi vcmo vdd vss lpf_bias
+Xbias    vbp vbpc vbn vbnc vcmc vcmc vcmi vcmo vdd vss lpf_bias
 .nodeset v(vbn)=0.6 v(vbp)={vdd-0.7} v(vbpc)={vdd-0.95} v(vbnc)=0.9 v(xbias.core_g)={vdd-0.55}
 
 * ---------------------------------------------------------------------------
@@ -34,7 +34,7 @@ XCload_n out_n   vss  sky130_fd_pr__cap_mim_m3_1 W=81 L=81
 Edm      servo_dm vss vol='v(out_p)-v(out_n)-{target}'
 Eservo_p servo_p  vss vol='v(vcmi)-v(servo_dm)/2'
 Eservo_n servo_n  vss vol='v(vcmi)+v(servo_dm)/2'
-Eservo_c servo_c  vss vol='v(vbn)+(v(out_p)+v(out_n))/2-v(vcmo)'
+Eservo_c servo_c  vss vol='v(vcmc)+(v(out_p)+v(out_n))/2-v(vcmo)'
 Lservo_p servo_p  test_p 1e15
 Lservo_n servo_n  test_n 1e15
 Lservo_c servo_c  cmc    1e15

@@ -1,4 +1,4 @@
-* startup: bias current after fast and slow supply ramps from 0 V
+* startup: bias current and the vcmc replica loop after fast and slow supply ramps from 0 V
 * ---------------------------------------------------------------------------
 * startup.sp   Bias start-up from supply ramps
 * ---------------------------------------------------------------------------
@@ -21,9 +21,15 @@ Xslow    vdd_slow 0 loaded_bias
 * Bias with its five OTAs
 * ---------------------------------------------------------------------------
 * The OTAs hang on the bias lines with their inputs at vcmi and cmc tied to
-* vbn, as in reset. Chopper in state A.
+* vbn, as in reset. Chopper in state A. The five CMFBs hold their switched
+* capacitors on vcmc, refreshing.
 .subckt loaded_bias vdd vss
-Xbias    vbp vbpc vbn vbnc vcmc vcmi vcmo vdd vss lpf_bias
+Xbias    vbp vbpc vbn vbnc vcmc vcmc vcmi vcmo vdd vss lpf_bias
+Xcmfb1   out1_p out1_n vbn vcmo vcmc vdd vss vss vdd vdd vss lpf_cmfb
+Xcmfb2   out2_p out2_n vbn vcmo vcmc vdd vss vss vdd vdd vss lpf_cmfb
+Xcmfb3   out3_p out3_n vbn vcmo vcmc vdd vss vss vdd vdd vss lpf_cmfb
+Xcmfb4   out4_p out4_n vbn vcmo vcmc vdd vss vss vdd vdd vss lpf_cmfb
+Xcmfb5   out5_p out5_n vbn vcmo vcmc vdd vss vss vdd vdd vss lpf_cmfb
 Xota1    vcmi vcmi out1_p out1_n vbn vbp vbpc vbn vbnc vdd vss vss vdd vdd vss lpf_ota
 Xota2    vcmi vcmi out2_p out2_n vbn vbp vbpc vbn vbnc vdd vss vss vdd vdd vss lpf_ota
 Xota3    vcmi vcmi out3_p out3_n vbn vbp vbpc vbn vbnc vdd vss vss vdd vdd vss lpf_ota
@@ -38,9 +44,15 @@ Xota5    vcmi vcmi out5_p out5_n vbn vbp vbpc vbn vbnc vdd vss vss vdd vdd vss l
 * ratio to the operating point needs no resistor value.
 .control
 save v(vdd_fast) v(vdd_slow) v(xfast.xbias.core_r) v(xslow.xbias.core_r)
+save v(xfast.vcmc) v(xslow.vcmc) v(xfast.vcmo) v(xslow.vcmo)
+save v(xfast.xbias.rep_out) v(xslow.xbias.rep_out)
 op
 let drop_op_mv = 1000*(v(vdd_fast)-v(xfast.xbias.core_r))
+let vcmc_op = v(xfast.vcmc)
+let replica_offset_mv = 1000*(v(xfast.xbias.rep_out)-v(xfast.vcmo))
 echo drop_op_mv = $&drop_op_mv
+echo vcmc_op_v = $&vcmc_op
+echo replica_offset_mv = $&replica_offset_mv
 
 tran 0.1u 1.3m
 let drop_fast = v(vdd_fast)-v(xfast.xbias.core_r)
@@ -58,5 +70,25 @@ else
   let bias_ratio = bias_ratio_slow
 end
 echo bias_ratio = $&bias_ratio
+
+* vcmc against its operating point, the replica output against vcmo
+let vcmc_fast = v(xfast.vcmc)
+let vcmc_slow = v(xslow.vcmc)
+let replica_fast = v(xfast.xbias.rep_out)-v(xfast.vcmo)
+let replica_slow = v(xslow.xbias.rep_out)-v(xslow.vcmo)
+let vcmc_error_mv = 1000*abs(vcmc_fast[last]-op1.vcmc_op)
+let error_mv = 1000*abs(vcmc_slow[last]-op1.vcmc_op)
+if error_mv gt vcmc_error_mv
+  let vcmc_error_mv = error_mv
+end
+let error_mv = 1000*abs(replica_fast[last])
+if error_mv gt vcmc_error_mv
+  let vcmc_error_mv = error_mv
+end
+let error_mv = 1000*abs(replica_slow[last])
+if error_mv gt vcmc_error_mv
+  let vcmc_error_mv = error_mv
+end
+echo vcmc_error_mv = $&vcmc_error_mv
 .endc
 .end

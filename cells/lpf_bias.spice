@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * lpf_bias.spice   Constant-gm bias and common-mode references
 * ---------------------------------------------------------------------------
-.subckt lpf_bias vbp vbpc vbn vbnc vcmc vcmi vcmo vdd vss
+.subckt lpf_bias vbp vbpc vbn vbnc vcmc vcmc_return vcmi vcmo vdd vss
 
 * ---------------------------------------------------------------------------
 * Constant-gm core
@@ -63,11 +63,73 @@ XMvbpc_p    vbpc    vbpc    shift_p vdd  sky130_fd_pr__pfet_01v8_lvt W=5 L=2 nf=
 XMvbpc_n    vbpc    vbn     vss     vss  sky130_fd_pr__nfet_01v8_lvt W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ---------------------------------------------------------------------------
-* CMFB reference
+* CMFB reference, replica of the OTA's half circuit
 * ---------------------------------------------------------------------------
-* a copy of vbn, tail unit into the sink unit at 2 uA
-XMvcmc_p    vcmc    vbp     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMvcmc_n    vcmc    vcmc    vss     vss  sky130_fd_pr__nfet_01v8_lvt W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* vcmc is the control voltage at which the replica holds its output at vcmo.
+* The replica runs at half the OTA's half circuit, because the tail (15
+* units) and the loads (2 a side) have no smaller whole-unit ratio. The pair
+* then carries 4 tail units, and 2 of its 32 devices pass the extra quarter
+* unit into a second folding node held near the first, so the tail sees the
+* OTA's drain voltage and the folding node the OTA's current balance.
+* vcmc_return is the replica's control gate, tied to vcmc at the top level.
+
+* tail, the OTA's tail unit, 4 x 2.1 uA
+XMrep_tail     rep_tail  vbp         vdd       vdd  sky130_fd_pr__pfet_01v8_lvt W=5 L=1   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4  mult=4
+
+* pair, the OTA's unit at gm/ID 19, 30 into the folding node
+XMrep_pair     rep_fold  vcmi        rep_tail  rep_tail sky130_fd_pr__pfet_01v8_lvt W=7 L=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=30 mult=30
+
+* pair, 2 of 32 devices, a quarter tail unit out of the balance
+XMrep_spill    rep_spill vcmi        rep_tail  rep_tail sky130_fd_pr__pfet_01v8_lvt W=7 L=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=2  mult=2
+
+* Second folding node, within 20 mV of the first, so the spilled devices see
+* the pair's drain voltage. Sizes only set that voltage.
+* spill sink, about 0.9 uA
+XMrep_spill_n  rep_spill vbn         vss       vss  sky130_fd_pr__nfet_01v8_lvt W=1.5 L=4 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* spill cascode, the OTA's cascode density at about 0.36 uA
+XMrep_spill_c  vdd       vbnc        rep_spill vss  sky130_fd_pr__nfet_01v8     W=1   L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* fold sinks, the OTA's unit, 3 x 1.9 uA
+XMrep_sink     rep_fold  vbn         vss       vss  sky130_fd_pr__nfet_01v8_lvt W=3 L=4   nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=3  mult=3
+
+* CM sinks, the OTA's unit, 2 x 2.4 uA, gm 58 uS
+XMrep_cmc      rep_fold  vcmc_return vss       vss  sky130_fd_pr__nfet_01v8_lvt W=3 L=4   nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2  mult=2
+
+* fold chopper, one on switch at the OTA's current density
+XMrep_chop_f   rep_ncas  vdd         rep_fold  vss  sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cascodes, the OTA's units, 1.8 uA
+XMrep_ncas     rep_out   vbnc        rep_ncas  vss  sky130_fd_pr__nfet_01v8     W=5 L=2   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMrep_pcas     rep_out   vbpc        rep_pcas  vdd  sky130_fd_pr__pfet_01v8_lvt W=5 L=2   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* load chopper, one on switch at the OTA's current density
+XMrep_chop_l   rep_pcas  vss         rep_load  vdd  sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* load, the OTA's unit
+XMrep_load     rep_load  vbp         vdd       vdd  sky130_fd_pr__pfet_01v8_lvt W=5 L=1   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* ---------------------------------------------------------------------------
+* Replica amplifier
+* ---------------------------------------------------------------------------
+* A five-transistor stage drives vcmc, and the replica is its second stage.
+* Its offset reaches vcmc divided by the replica's gain of about 55 dB, so
+* it is small and unmatched. The Miller capacitor sets the crossover at
+* gm/Cc, well below the pole of gm_cmc over the 12 pF on vcmc.
+
+* tail, W 5 L 4 at vbp, 0.5 uA
+XMamp_tail     amp_tail  vbp         vdd       vdd  sky130_fd_pr__pfet_01v8_lvt W=5 L=4   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* pair, gm/ID 16, 0.25 uA, gm 4 uS
+XMamp_sense    amp_mirror rep_out    amp_tail  amp_tail sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMamp_ref      vcmc      vcmo        amp_tail  amp_tail sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* mirror, gm/ID 18, small for a pole above 20 MHz
+XMamp_diode    amp_mirror amp_mirror vss       vss  sky130_fd_pr__nfet_01v8_lvt W=1 L=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMamp_mirror   vcmc      amp_mirror  vss       vss  sky130_fd_pr__nfet_01v8_lvt W=1 L=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Miller capacitor, 3.8 pF, in series with 17 kOhm (1/gm of the CM sinks)
+XCamp_miller   amp_zero  rep_out     sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=3
+XRamp_zero     vcmc_return amp_zero  vss        sky130_fd_pr__res_high_po w=1.41 l=75
 
 * ---------------------------------------------------------------------------
 * Common-mode references

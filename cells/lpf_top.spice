@@ -6,7 +6,7 @@
 * ---------------------------------------------------------------------------
 * Bias and clocks
 * ---------------------------------------------------------------------------
-Xbias   vbp vbpc vbn vbnc vcmc vcmi vcmo vdd vss lpf_bias
+Xbias   vbp vbpc vbn vbnc vcmc vcmc vcmi vcmo vdd vss lpf_bias
 Xclock  clk rst_n chop_off ph1 ph1_n ph1e ph1e_n ph2 ph2_n ph2e ph2e_n
 +       cha cha_n chb chb_n reset reset_n chop_mode vdd vss lpf_clkgen
 
