@@ -154,9 +154,8 @@ Lservo_c servo_c  cmc_x    1e12
 * ---------------------------------------------------------------------------
 * The loop of lpf_bias is broken between its amplifier's output (vcmc) and the
 * replica's control gate (vcmc_return). vcmc carries the switched capacitors
-* of all five CMFBs, refreshing (8 pF more than any clock phase connects) or
-* sharing (none), and the worse margin counts. The CMFBs' other pins sit at
-* their balance.
+* of all five CMFBs, either refreshing (10 pF, where a clock phase connects
+* at most 6 pF) or sharing (none), and the worse margin counts.
 .subckt replica refresh refresh_n share share_n vdd vss
 Xbias    vbp vbpc vbn vbnc vcmc_x vcmc_y vcmi vcmo vdd vss lpf_bias
 .nodeset v(vbn)=0.6 v(vbp)={vdd-0.7} v(vbpc)={vdd-0.95} v(vbnc)=0.9 v(xbias.core_g)={vdd-0.55}

@@ -92,7 +92,7 @@ XMrep_spill_c  vdd       vbnc        rep_spill vss  sky130_fd_pr__nfet_01v8     
 * fold sinks, the OTA's unit, 3 x 1.9 uA
 XMrep_sink     rep_fold  vbn         vss       vss  sky130_fd_pr__nfet_01v8_lvt W=3 L=4   nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=3  mult=3
 
-* CM sinks, the OTA's unit, 2 x 2.4 uA, gm 58 uS
+* CM sinks, the OTA's unit, 2 x 2.2 uA, gm 51 uS
 XMrep_cmc      rep_fold  vcmc_return vss       vss  sky130_fd_pr__nfet_01v8_lvt W=3 L=4   nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2  mult=2
 
 * fold chopper, one on switch at the OTA's current density
@@ -112,47 +112,51 @@ XMrep_load     rep_load  vbp         vdd       vdd  sky130_fd_pr__pfet_01v8_lvt 
 * Replica amplifier
 * ---------------------------------------------------------------------------
 * A five-transistor stage drives vcmc, and the replica is its second stage.
-* Its offset reaches vcmc divided by the replica's gain of about 55 dB, so
-* it is small and unmatched. The Miller capacitor sets the crossover at
-* gm/Cc, well below the pole of gm_cmc over the 12 pF on vcmc.
+* Its offset reaches vcmc divided by the replica's own gain, so it is small
+* and unmatched. The Miller capacitor sets the crossover near 140 kHz, well
+* below the pole of the CM sinks' gm over the 12 pF on vcmc. It returns to
+* vcmc_return, so a loop broken between vcmc and vcmc_return leaves no
+* positive loop of its own closed through the capacitor.
 
-* tail, W 5 L 4 at vbp, 0.5 uA
+* tail, W 5 L 4 at vbp, 0.4 uA
 XMamp_tail     amp_tail  vbp         vdd       vdd  sky130_fd_pr__pfet_01v8_lvt W=5 L=4   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* pair, gm/ID 16, 0.25 uA, gm 4 uS
+* pair, gm/ID 17, 0.2 uA, gm 3.5 uS
 XMamp_sense    amp_mirror rep_out    amp_tail  amp_tail sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMamp_ref      vcmc      vcmo        amp_tail  amp_tail sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* mirror, gm/ID 18, small for a pole above 20 MHz
+* mirror, gm/ID 20, small for a pole above 20 MHz
 XMamp_diode    amp_mirror amp_mirror vss       vss  sky130_fd_pr__nfet_01v8_lvt W=1 L=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMamp_mirror   vcmc      amp_mirror  vss       vss  sky130_fd_pr__nfet_01v8_lvt W=1 L=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Miller capacitor, 3.8 pF, in series with 17 kOhm (1/gm of the CM sinks)
+* Miller capacitor, 3.8 pF, in series with about 1/gm of the CM sinks
 XCamp_miller   amp_zero  rep_out     sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=3
 XRamp_zero     vcmc_return amp_zero  vss        sky130_fd_pr__res_high_po w=1.41 l=75
 
 * ---------------------------------------------------------------------------
 * Common-mode references
 * ---------------------------------------------------------------------------
-* One string of 16 units, about 10 uA at tt: vcmo at 8/16 and vcmi at 5/16 of
-* vdd. The string is kept stiff because the common-mode loops of all five
-* integrators close through these two nodes.
-XRdiv_1     vdd     div_1   vss  sky130_fd_pr__res_high_po w=1.41 l=44
-XRdiv_2     div_1   div_2   vss  sky130_fd_pr__res_high_po w=1.41 l=44
-XRdiv_3     div_2   div_3   vss  sky130_fd_pr__res_high_po w=1.41 l=44
-XRdiv_4     div_3   div_4   vss  sky130_fd_pr__res_high_po w=1.41 l=44
-XRdiv_5     div_4   div_5   vss  sky130_fd_pr__res_high_po w=1.41 l=44
-XRdiv_6     div_5   div_6   vss  sky130_fd_pr__res_high_po w=1.41 l=44
-XRdiv_7     div_6   div_7   vss  sky130_fd_pr__res_high_po w=1.41 l=44
-XRdiv_8     div_7   vcmo    vss  sky130_fd_pr__res_high_po w=1.41 l=44
-XRdiv_9     vcmo    div_9   vss  sky130_fd_pr__res_high_po w=1.41 l=44
-XRdiv_10    div_9   div_10  vss  sky130_fd_pr__res_high_po w=1.41 l=44
-XRdiv_11    div_10  vcmi    vss  sky130_fd_pr__res_high_po w=1.41 l=44
-XRdiv_12    vcmi    div_12  vss  sky130_fd_pr__res_high_po w=1.41 l=44
-XRdiv_13    div_12  div_13  vss  sky130_fd_pr__res_high_po w=1.41 l=44
-XRdiv_14    div_13  div_14  vss  sky130_fd_pr__res_high_po w=1.41 l=44
-XRdiv_15    div_14  div_15  vss  sky130_fd_pr__res_high_po w=1.41 l=44
-XRdiv_16    div_15  vss     vss  sky130_fd_pr__res_high_po w=1.41 l=44
+* One string of 16 units, about 40 uA at tt: vcmo at 8/16 and vcmi at 5/16 of
+* vdd. The common-mode loops of all five integrators close through these two
+* nodes, and in reset vcmi carries every integrating capacitor (about 1 nF).
+* From outputs at a rail that charge pulls vcmi near ground, and the string
+* must restore it within 100 us. At 10 uA it took about 150 us.
+XRdiv_1     vdd     div_1   vss  sky130_fd_pr__res_high_po w=1.41 l=11
+XRdiv_2     div_1   div_2   vss  sky130_fd_pr__res_high_po w=1.41 l=11
+XRdiv_3     div_2   div_3   vss  sky130_fd_pr__res_high_po w=1.41 l=11
+XRdiv_4     div_3   div_4   vss  sky130_fd_pr__res_high_po w=1.41 l=11
+XRdiv_5     div_4   div_5   vss  sky130_fd_pr__res_high_po w=1.41 l=11
+XRdiv_6     div_5   div_6   vss  sky130_fd_pr__res_high_po w=1.41 l=11
+XRdiv_7     div_6   div_7   vss  sky130_fd_pr__res_high_po w=1.41 l=11
+XRdiv_8     div_7   vcmo    vss  sky130_fd_pr__res_high_po w=1.41 l=11
+XRdiv_9     vcmo    div_9   vss  sky130_fd_pr__res_high_po w=1.41 l=11
+XRdiv_10    div_9   div_10  vss  sky130_fd_pr__res_high_po w=1.41 l=11
+XRdiv_11    div_10  vcmi    vss  sky130_fd_pr__res_high_po w=1.41 l=11
+XRdiv_12    vcmi    div_12  vss  sky130_fd_pr__res_high_po w=1.41 l=11
+XRdiv_13    div_12  div_13  vss  sky130_fd_pr__res_high_po w=1.41 l=11
+XRdiv_14    div_13  div_14  vss  sky130_fd_pr__res_high_po w=1.41 l=11
+XRdiv_15    div_14  div_15  vss  sky130_fd_pr__res_high_po w=1.41 l=11
+XRdiv_16    div_15  vss     vss  sky130_fd_pr__res_high_po w=1.41 l=11
 
 * ---------------------------------------------------------------------------
 * Decoupling

@@ -175,3 +175,61 @@ without a flip. Three attempts are recorded.
 
 Until the cause is found the rows that the resets spoil stay on the pending
 list.
+
+19. Quarter-scale replica missed the OTA's balance
+==================================================
+
+The OTA's half circuit holds 7.5 tail units against 2 load units, and the
+kit's current per micrometre changes by about 3 % a micrometre near W = 5 um,
+so no smaller replica of whole units keeps the ratio. Two first replicas
+were checked against the OTA's own balance point (cmc that puts its outputs
+at vcmo) by operating point. Four tail units into one pair device put vcmc
+9.0 mV to 12.1 mV high. Two of 32 pair devices spilling the extra quarter
+unit to ground put it 2.2 mV to 4.1 mV low, because the spilled devices see
+0.3 V more drain voltage. The spilled devices now drain into a second
+folding node held within 20 mV of the first, which leaves -0.12 mV to
+-0.30 mV at tt, ss_cold and ff_hot. The replica runs at half the half
+circuit, about 11 uA at tt.
+
+20. Replica loop read a right-half-plane pole
+=============================================
+
+With the Miller capacitor on the amplifier's side of the break at vcmc, the
+broken loop closed a positive one of its own through the capacitor (the
+replica output is the amplifier's non-inverting input), and the measured
+phase rose from 23 degrees at 10 Hz. The capacitor now returns to the
+replica's control gate (vcmc_return), which the break leaves on the far
+side, and the loop reads 78 degrees or more at every corner. The closed circuit is
+the same.
+
+21. Output common mode after release (open)
+===========================================
+
+The reset bench samples each integrator a sixteenth of a period before each
+rising clock edge. Three attempts are recorded, with reset_cm and
+release_cm at tt, ss_cold and ff_hot against 10 mV and 1 mV.
+
+1. vcmc from the replica (notes 19 and 20): 24.3, 26.6 and 12.2 mV in
+   reset, 4.74, 2.94 and 5.35 mV after release. The bench starts with every
+   output at the supply (cmc is held at 0.55 V while the operating point is
+   found). When the outputs fall, the integrating capacitors (about 1 nF)
+   pull vcmi near ground, and the 10 uA string restored it with a time
+   constant of about 40 us, so the common-mode loops were still following
+   vcmi and vcmo at 100 us.
+2. The reference string at 40 uA: 5.03, 3.80 and 5.94 mV in reset (met) and
+   4.11, 3.02 and 5.21 mV after release. The start-up transient is over by
+   90 us at every corner. What remains is a ripple within each period. The
+   output common mode of an integrator rises by about 5 mV at tt and ff_hot
+   (1.5 mV at ss_cold) while its CMFB refreshes and falls back when it
+   shares. The share switches of lpf_cmfb release about 2.4 fC onto cmc
+   when they open, and the OTA moves its outputs to restore cmc. The even
+   integrators are sampled at the end of their refresh and read 3 mV to
+   5 mV, the odd ones 0.3 mV to 0.8 mV.
+3. Share switches of W = 0.5 um in a copy of the tt netlist (diagnosis
+   only, lpf_cmfb is unchanged): the gap between even and odd integrators
+   fell from 2.7 mV to 0.7 mV, and every integrator read 1.1 mV to 1.9 mV
+   after release. vcmc is common to all five integrators, so it cannot
+   remove a gap between them.
+
+release_cm therefore needs a change in lpf_cmfb, for example smaller or
+charge-compensated top-plate switches, or a larger sense capacitor.
