@@ -50,9 +50,9 @@ review-r4:
 	$(SIGNOFF) sim $(CONFIG) ota_dc --corner ss_cold
 	$(SIGNOFF) sim $(CONFIG) fullscale --corner ss_cold
 
+# Both rate runs side by side, one thread each
 review-r5:
-	$(SIGNOFF) sim $(REVIEW) rate_coarse --corner tt
-	$(SIGNOFF) sim $(REVIEW) rate_fine --corner tt
+	$(SIGNOFF) sim $(REVIEW) rate_clkgen rate_ideal --corner tt -j 2
 
 review-tolerance:
 	$(SIGNOFF) sim $(REVIEW) tolerance --corner tt

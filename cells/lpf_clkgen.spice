@@ -6,35 +6,26 @@
 * Gates
 * ---------------------------------------------------------------------------
 * Every pfet is at least 0.2 long. At 0.15 the ff model leaks 20 nA per um
-* at 70 C, four decades more than at 0.2.
-.subckt lpf_clkgen_inv a y vdd vss wn=0.42 wp=1 l=0.15 lp=0.2
-XMn y a vss vss sky130_fd_pr__nfet_01v8 W={wn} L={l}  nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMp y a vdd vdd sky130_fd_pr__pfet_01v8 W={wp} L={lp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+* at 70 C, four decades more than at 0.2. Drains and sources get 0.29 um of
+* diffusion each.
+.subckt lpf_clkgen_inv a y vdd vss wn=0.42 wp=1
+XMn y a vss vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.2  nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends lpf_clkgen_inv
 
+.subckt lpf_clkgen_nand2 a b y vdd vss wn=0.84 wp=1
+XMna y   a mid vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMnb mid b vss vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMpa y   a vdd vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.2  nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMpb y   b vdd vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.2  nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends lpf_clkgen_nand2
+
 .subckt lpf_clkgen_nor2 a b y vdd vss wn=0.42 wp=2
-XMna y    a vss  vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMnb y    b vss  vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMpb y    b mid  vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.2  nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMpa mid  a vdd  vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.2  nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMna y   a vss vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMnb y   b vss vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMpb y   b mid vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.2  nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMpa mid a vdd vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.2  nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends lpf_clkgen_nor2
-
-* ---------------------------------------------------------------------------
-* Latch with asynchronous clear
-* ---------------------------------------------------------------------------
-* Transparent while en is high, q low while clear_n is low. Every latch pair
-* below is enabled by windows that never overlap, so no race can pass one.
-.subckt lpf_clkgen_latch d en en_n clear_n q vdd vss
-Xpass   d      node   en   en_n  vdd vss lpf_clkgen_tg
-Xkeep   q      node   en_n en    vdd vss lpf_clkgen_tg
-Xclear  node   clear_n q_b       vdd vss lpf_clkgen_nand2
-Xout    q_b    q                 vdd vss lpf_clkgen_inv
-.ends lpf_clkgen_latch
-
-.subckt lpf_clkgen_tg a b on on_n vdd vss
-XMn a on   b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMp a on_n b vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.2  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends lpf_clkgen_tg
 
 .subckt lpf_clkgen_nor3 a b c y vdd vss wn=0.42 wp=3
 XMna y    a vss  vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -45,31 +36,45 @@ XMpb mid2 b mid1 vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.2  nf=1 ad={wp*0.29} as=
 XMpa mid1 a vdd  vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.2  nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends lpf_clkgen_nor3
 
-.subckt lpf_clkgen_nand2 a b y vdd vss wn=0.84 wp=1
-XMna y    a mid  vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMnb mid  b vss  vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMpa y    a vdd  vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.2  nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMpb y    b vdd  vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.2  nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends lpf_clkgen_nand2
+.subckt lpf_clkgen_tg a b on on_n vdd vss
+XMn a on   b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMp a on_n b vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.2  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends lpf_clkgen_tg
 
 * ---------------------------------------------------------------------------
-* Delay and line driver
+* RC delay
 * ---------------------------------------------------------------------------
-* A long-channel inverter charges a gate load, and a plain inverter squares
-* the slow edge up again. The weak pfet sets the delay of a falling input.
-.subckt lpf_clkgen_delay a y vdd vss l=2 load=2
-Xslow  a    slow  vdd vss lpf_clkgen_inv wn=0.42 wp=0.42 l={l} lp={l}
-XMload slow vss   vss vss sky130_fd_pr__nfet_01v8 W={load} L={load} nf=1 ad={load*0.29} as={load*0.29} pd={2*(load+0.29)} ps={2*(load+0.29)}
-Xsharp slow y     vdd vss lpf_clkgen_inv
-.ends lpf_clkgen_delay
+* A poly resistor into a MIM capacitor, squared up by the next inverter. The
+* delay is set by passive parts, so it needs no long-channel device, and it
+* tracks the resistor and capacitor corners (0.73 to 1.3 of typical).
+.subckt lpf_clkgen_rc a y vss l=50 side=7
+XR a y vss sky130_fd_pr__res_high_po w=0.35 l={l}
+XC y vss sky130_fd_pr__cap_mim_m3_1 W={side} L={side}
+.ends lpf_clkgen_rc
 
-* out follows a, out_n one small stage later
-.subckt lpf_clkgen_drv a out out_n vdd vss
-Xpre_1 a     pre_1 vdd vss lpf_clkgen_inv wn=0.84 wp=2
-Xpre_2 pre_1 pre_2 vdd vss lpf_clkgen_inv wn=0.84 wp=2
-Xout   pre_1 out   vdd vss lpf_clkgen_inv wn=3    wp=8
-Xout_n pre_2 out_n vdd vss lpf_clkgen_inv wn=3    wp=8
-.ends lpf_clkgen_drv
+* ---------------------------------------------------------------------------
+* Latch and flip-flop
+* ---------------------------------------------------------------------------
+* Transparent while en is high, q low while clear_n is low. The bit is held
+* on a 200 fF MIM node that the keeper reaches only through 0.5 MOhm, so the
+* node moves at most 9 mV/ns. A simulator step that restarts its Newton
+* iteration from a failed attempt (about 4 ns at a source breakpoint) cannot
+* land on the flipped state, which a latch with a switch keeper could.
+.subckt lpf_clkgen_latch d q q_n en en_n clear_n clear vdd vss wn=0.84 wp=1 wout=0.42
+Xpass  d    node en   en_n vdd vss lpf_clkgen_tg
+XMclr  node clear vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRkeep q    node vss sky130_fd_pr__res_high_po w=0.35 l=540
+XChold node vss  sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+Xstore node clear_n q_n    vdd vss lpf_clkgen_nand2 wn={wn} wp={wp}
+Xout   q_n  q              vdd vss lpf_clkgen_inv wn={wout} wp={2.5*wout}
+.ends lpf_clkgen_latch
+
+* Master open while m is high, slave while s is high. The clocks come from
+* the interlock below, so the two are never open together.
+.subckt lpf_clkgen_flop d q q_n m m_n s s_n clear_n clear vdd vss wn=0.84 wp=1 wout=0.42
+Xmaster d      master master_n m m_n clear_n clear vdd vss lpf_clkgen_latch
+Xslave  master q      q_n      s s_n clear_n clear vdd vss lpf_clkgen_latch wn={wn} wp={wp} wout={wout}
+.ends lpf_clkgen_flop
 
 * ---------------------------------------------------------------------------
 * Clock generator
@@ -77,71 +82,65 @@ Xout_n pre_2 out_n vdd vss lpf_clkgen_inv wn=3    wp=8
 .subckt lpf_clkgen clk rst_n chop_off ph1 ph1_n ph1e ph1e_n ph2 ph2_n ph2e ph2e_n
 + cha cha_n chb chb_n reset reset_n chop_mode vdd vss
 
-* input buffers
-Xclk_1    clk       clk_n1    vdd vss lpf_clkgen_inv
-Xclk_2    clk_n1    clk_b     vdd vss lpf_clkgen_inv wn=1 wp=2.5
-* rst_n passes a 30 ns low-pass before it may clear the synchronizer, so a
-* nanosecond glitch on the pin cannot reset the filter for a period.
-XRrst     rst_n     rst_rc    vss       sky130_fd_pr__res_high_po w=0.35 l=220
-XMrst_cap rst_rc    vss       vss vss   sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xrst_1    rst_rc    rst_b     vdd vss lpf_clkgen_inv
-Xrst_2    rst_b     rst_buf   vdd vss lpf_clkgen_inv
-Xchop_1   chop_off  chop_n1   vdd vss lpf_clkgen_inv
-Xchop_2   chop_n1   chop_buf  vdd vss lpf_clkgen_inv
-Xchop_3   chop_n1   chop_mode vdd vss lpf_clkgen_inv
+* inputs
+* clk passes a 5 ns RC, so that no gate switches in the simulator's long
+* first step after a clock edge, whose coarse time moved edges by 2 ns.
+* rst_n and chop_off pass RC low-passes (30 ns and 5 ns), so a nanosecond
+* glitch on either pin can neither reset the filter nor move the chopper.
+Xclk_rc   clk       clk_slow   vss      lpf_clkgen_rc l=54  side=7
+Xclk_b    clk_slow  ck_b       vdd vss  lpf_clkgen_inv wn=1 wp=2.5
+Xclk      ck_b      ck         vdd vss  lpf_clkgen_inv wn=1 wp=2.5
+Xrst_rc   rst_n     rst_slow   vss      lpf_clkgen_rc l=160 side=10
+Xrst_b    rst_slow  clear      vdd vss  lpf_clkgen_inv
+Xrst      clear     clear_n    vdd vss  lpf_clkgen_inv wn=0.84 wp=2
+Xchop_rc  chop_off  chop_slow  vss      lpf_clkgen_rc l=54  side=7
+Xchop_b   chop_slow chop_b     vdd vss  lpf_clkgen_inv
+Xchop     chop_b    chop       vdd vss  lpf_clkgen_inv
 
-* phase requests, each waits for the other line to fall
-Xreq_1    clk_n1    wait_2    early_1  vdd vss lpf_clkgen_nor2
-Xreq_2    clk_b     wait_1    early_2  vdd vss lpf_clkgen_nor2
-Xwait_1a  ph1       wait_1a   vdd vss lpf_clkgen_delay l=4 load=8
-Xwait_1b  wait_1a   wait_1    vdd vss lpf_clkgen_delay l=4 load=8
-Xwait_2a  ph2       wait_2a   vdd vss lpf_clkgen_delay l=4 load=8
-Xwait_2b  wait_2a   wait_2    vdd vss lpf_clkgen_delay l=4 load=8
+* taps, ck delayed for the late phases and again for the other phase's turn
+Xlate_rc  ck_b      late_slow  vss      lpf_clkgen_rc l=80  side=7
+Xlate     late_slow late       vdd vss  lpf_clkgen_inv wn=1 wp=2.5
+Xlate_b   late      late_b     vdd vss  lpf_clkgen_inv wn=1 wp=2.5
+Xturn_rc  late_b    turn_slow  vss      lpf_clkgen_rc l=145 side=10
+Xturn     turn_slow turn       vdd vss  lpf_clkgen_inv wn=1 wp=2.5
+Xturn_b   turn      turn_b     vdd vss  lpf_clkgen_inv wn=1 wp=2.5
 
-* late phases rise with the early ones and fall a delay later
-Xhold_1   early_1   held_1    vdd vss lpf_clkgen_delay l=3 load=5
-Xhold_2   early_2   held_2    vdd vss lpf_clkgen_delay l=3 load=5
-Xlate_1   early_1   held_1    late_1_n vdd vss lpf_clkgen_nor2
-Xlate_2   early_2   held_2    late_2_n vdd vss lpf_clkgen_nor2
-Xlate_1b  late_1_n  late_1    vdd vss lpf_clkgen_inv
-Xlate_2b  late_2_n  late_2    vdd vss lpf_clkgen_inv
+* phase lines, each a gate of its own sized for about 3 ns edges on 1.6 pF
+Xph1      late_b turn_b ph1    vdd vss lpf_clkgen_nor2  wn=3 wp=16
+Xph1_n    late   turn   ph1_n  vdd vss lpf_clkgen_nand2 wn=6 wp=8
+Xph2      late   turn   ph2    vdd vss lpf_clkgen_nor2  wn=3 wp=16
+Xph2_n    late_b turn_b ph2_n  vdd vss lpf_clkgen_nand2 wn=6 wp=8
+Xph1e     ck_b   turn_b ph1e   vdd vss lpf_clkgen_nor2  wn=3 wp=16
+Xph1e_n   ck     turn   ph1e_n vdd vss lpf_clkgen_nand2 wn=6 wp=8
+Xph2e     ck     turn   ph2e   vdd vss lpf_clkgen_nor2  wn=3 wp=16
+Xph2e_n   ck_b   turn_b ph2e_n vdd vss lpf_clkgen_nand2 wn=6 wp=8
 
-* phase lines
-Xdrv_ph1  late_1    ph1   ph1_n   vdd vss lpf_clkgen_drv
-Xdrv_ph1e early_1   ph1e  ph1e_n  vdd vss lpf_clkgen_drv
-Xdrv_ph2  late_2    ph2   ph2_n   vdd vss lpf_clkgen_drv
-Xdrv_ph2e early_2   ph2e  ph2e_n  vdd vss lpf_clkgen_drv
+* flip-flop clocks from the ph2 lines, master open in ph2
+Xmaster   ph2_n  slave   master   vdd vss lpf_clkgen_nor2
+Xslave    ph2    master  slave    vdd vss lpf_clkgen_nor2
+Xmaster_n master master_n         vdd vss lpf_clkgen_inv
+Xslave_n  slave  slave_n          vdd vss lpf_clkgen_inv
 
-* reset release, rst_n taken while ph1 is high and passed on in the gap
-* after the rising clk edge, so reset falls there. The gap window opens half
-* a gap after ph2 falls and closes as ph1 rises.
-Xgap      ph1       wait_2a   clk_n1  gap     vdd vss lpf_clkgen_nor3
-Xgap_b    gap       gap_n     vdd vss lpf_clkgen_inv
-Xsync_1   rst_buf   ph1  ph1_n  rst_buf  sync_1  vdd vss lpf_clkgen_latch
-Xsync_2   sync_1    gap  gap_n  rst_buf  sync_2  vdd vss lpf_clkgen_latch
-Xrun_b    sync_2    run_b  vdd vss lpf_clkgen_inv
-Xdrv_rst  run_b     reset  reset_n vdd vss lpf_clkgen_drv
+* reset release, rst_n taken at the end of ph1 and passed on as ph2 falls
+Xsample   clear_n sample sample_n ph1 ph1_n clear_n clear vdd vss lpf_clkgen_latch
+Xrun      sample  run    run_n    master master_n slave slave_n clear_n clear vdd vss lpf_clkgen_flop
+Xreset    run     reset           vdd vss lpf_clkgen_inv wn=3 wp=8
+Xreset_n  run_n   reset_n         vdd vss lpf_clkgen_inv wn=3 wp=8
 
-* The divider leaves its clear in the first ph1 after release, so the gap
-* of the release edge keeps state A for one whole period.
-Xsync_3   sync_2    ph1  ph1_n  rst_buf  sync_3  vdd vss lpf_clkgen_latch
+* Divider and chopper mode sample chop_off in the same master. The divider
+* stays in state A while chop_off is high and in the period of release.
+Xnext     state  chop   run_n next vdd vss lpf_clkgen_nor3
+Xdivider  next   state  state_n   master master_n slave slave_n clear_n clear vdd vss lpf_clkgen_flop
++         wn=1.68 wp=2 wout=1
+Xmode     chop   chop_mode mode_n master master_n slave slave_n clear_n clear vdd vss lpf_clkgen_flop
 
-* divider, master in ph2 and slave in the gap, chop_off forces state A
-Xtoggle   state     chop_buf  next    vdd vss lpf_clkgen_nor2
-Xmaster   next      ph2  ph2_n  sync_3   master  vdd vss lpf_clkgen_latch
-Xslave    master    gap  gap_n  sync_3   state   vdd vss lpf_clkgen_latch
-
-* Break before make, each state waits for the other to end. The lag line
-* inverts between its two cells, so the weak pfet delays both edges.
-Xlag_a    state     lag_a     vdd vss lpf_clkgen_delay l=2 load=3
-Xlag_b    lag_a     lag_b     vdd vss lpf_clkgen_inv
-Xlag_c    lag_b     lag_c     vdd vss lpf_clkgen_delay l=2 load=3
-Xlag_d    lag_c     lagged    vdd vss lpf_clkgen_inv
-Xstate_n  state     state_n   vdd vss lpf_clkgen_inv
-Xlag_n    lagged    lagged_n  vdd vss lpf_clkgen_inv
-Xstate_a  state     lagged    in_a     vdd vss lpf_clkgen_nor2
-Xstate_b  state_n   lagged_n  in_b     vdd vss lpf_clkgen_nor2
-Xdrv_cha  in_a      cha    cha_n  vdd vss lpf_clkgen_drv
-Xdrv_chb  in_b      chb    chb_n  vdd vss lpf_clkgen_drv
+* chopper lines, break before make by a delayed copy of the state
+Xhold_rc  state_n   hold_slow  vss      lpf_clkgen_rc l=59  side=7
+Xhold     hold_slow hold       vdd vss  lpf_clkgen_inv wn=1 wp=2.5
+Xhold_b   hold      hold_b     vdd vss  lpf_clkgen_inv wn=1 wp=2.5
+Xcha      state   hold   cha    vdd vss lpf_clkgen_nor2  wn=3 wp=16
+Xcha_n    state_n hold_b cha_n  vdd vss lpf_clkgen_nand2 wn=6 wp=8
+Xchb      state_n hold_b chb    vdd vss lpf_clkgen_nor2  wn=3 wp=16
+Xchb_n    state   hold   chb_n  vdd vss lpf_clkgen_nand2 wn=6 wp=8
 
 .ends lpf_clkgen

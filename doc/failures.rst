@@ -175,3 +175,48 @@ without a flip. Three attempts are recorded.
 
 Until the cause is found the rows that the resets spoil stay on the pending
 list.
+
+19. Latches flipped in the first step of a clock edge (cause of note 18)
+=======================================================================
+
+A probe of the whole filter (tt, gear, reltol 5e-4, KLU) at the first runt
+chopper state, two periods after release, showed the divider's slave latch
+change from 0 to 1.69 V within one accepted time step of 1.87 ns that began
+at the clk source's rising breakpoint. Its enable window (gap) was low at
+both ends of that step, so the windows had not overlapped and the runt was
+no race of the circuit. The clock bench had run with a 20 ns step limit and
+reltol 1e-4, which hid the event. With the whole-filter step control
+(period/16 and no smaller limit) the same generator alone gave runt states
+9, 12, 14, 124 and 249 periods after release, two half-period states, a
+two-period state and a 9 ns reset pulse over 300 periods, and a 5 ns RC on
+its clk input left the runts in the same periods.
+
+Every flip fell in the first step after a clock-edge breakpoint (0.75 ns to
+3.8 ns), which followed a step of 100 ns to 490 ns. The truncation-error
+estimate of that step is diluted by the long step before it, so it accepts a
+solution in which a closed latch has changed state, and a latch with a
+switch keeper regenerates fast enough to have such a solution in a step of a
+few nanoseconds. Which solution the Newton iteration lands on depends on
+where it starts, so the flips are repeatable for one netlist but not local
+to the latch that flips. The trapezoidal runs of note 18 showed the same
+symptoms more often; they were not rerun, so whether the trapezoidal rule
+adds a mechanism of its own is not known.
+
+Each latch of lpf_clkgen now holds its bit on a 200 fF MIM node that its
+keeper reaches only through 0.5 MOhm, so the node can move at most 9 mV/ns
+and no step shorter than about 100 ns can carry it across the threshold.
+The chopper divider is an edge-triggered flip-flop clocked by the fall of
+ph2 through an interlock that never opens master and slave together. The
+clock bench now runs 320 periods with the whole-filter step control and
+counts the faults (row clock_faults_alone).
+
+20. First cut of the new clock generator flipped at release
+===========================================================
+
+The first cut of the rebuilt lpf_clkgen used latches with switch keepers.
+At the release edge of the 320-period clock bench (tt) one step of 3.76 ns
+left the divider's and the chopper mode's slave latches flipped from 0 to 1
+and the reset sample latch at 0.77 V, although none of their inputs moved,
+which made a 10 ns runt of state B in both generators. A 16 fF capacitor on
+each latch output removed the flip in one trial run, but no step bound
+follows from it. The latches got the resistor keeper of note 19 instead.

@@ -1,29 +1,30 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# rate_post.py   Deviation from the ideal ladder and CPU time
+# rate_post.py   CPU time and time points of a rate run
 # ---------------------------------------------------------------------------
 import re
 
-import numpy as np
+from lpf import bench
 
-from lpf import bench, ladder
 
-PERIODS = 64
+def figure(log, label):
+    found = re.findall(rf"{label} = ([0-9.eE+-]+)", log)
+    if not found:
+        raise bench.BenchError(f"run.log holds no '{label}'")
+    return float(found[-1])
 
 
 def main():
     folder = bench.run_folder()
-    times, columns = bench.read_wrdata(folder / "rate.dat", 4)
-    samples = bench.ladder_samples(times, columns, PERIODS)
-    output = samples[:, 0] - samples[:, 1]
-    instants = np.arange(PERIODS) * bench.PERIOD
-    ideal = ladder.simulate(bench.netlist_coefficients(folder), 0.7 * np.sin(2 * np.pi * 1000 * instants))[:, 4]
-    print(f"deviation_mv = {np.max(np.abs(output - ideal)) * 1e3:.3f}")
-    cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", (folder / "run.log").read_text())
-    if not cpu:
-        raise bench.BenchError("run.log holds no analysis time")
-    print(f"cpu_s = {float(cpu[-1]):.1f}")
-    print(f"cpu_min_per_ms = {float(cpu[-1]) / 60 / ((times[-1]) * 1e3):.2f}")
+    record = bench.read_raw(folder / "rate.raw")
+    times = record["time"].real
+    log = (folder / "run.log").read_text(errors="replace")
+    cpu = figure(log, r"Total analysis time \(seconds\)")
+    print(f"cpu_s_per_ms = {cpu / (times[-1] * 1e3):.1f}")
+    print(f"timepoints = {int(figure(log, 'Accepted timepoints'))}")
+    print(f"iterations = {int(figure(log, 'Transient iterations'))}")
+    lines = [record[f"v(xfilter.{name})"].real for name in ("reset", "cha", "chb")]
+    print(f"clock_faults = {bench.clock_faults(times, *lines)}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
-* rate_fine: 0.5 ms of the full-scale sine at reltol 1e-4
+* rate_clkgen: 0.2 ms of the full-scale sine with lpf_clkgen
 * ---------------------------------------------------------------------------
-* rate_fine.sp   Simulation rate of the whole filter, reltol 1e-4
+* rate_clkgen.sp   Simulation rate of the whole filter with lpf_clkgen
 * ---------------------------------------------------------------------------
 .include ../cells/lpf_int1.spice
 .include ../cells/lpf_int2.spice
@@ -11,20 +11,17 @@
 .include ../benches/harness.spice
 .param release = {8.5*period}
 
-* Sine starts at zero phase on the release edge, so the ladder rings least.
 .param amplitude = 0.35
-.param tone      = 1k
-.param length    = 0.5m
-Vsource_p  source_p  0  SIN({common} {amplitude}  {tone} {release})
-Vsource_n  source_n  0  SIN({common} {-amplitude} {tone} {release})
+Vsource_p  source_p  0  SIN({common} {amplitude}  1k {release})
+Vsource_n  source_n  0  SIN({common} {-amplitude} 1k {release})
 Vchop      chop_pad  0  0
 
-.options interp reltol=1e-4
-.tran {period/16} {release+length}
-
+.save v(outp) v(outn) v(xfilter.reset) v(xfilter.cha) v(xfilter.chb)
+.tran {period/16} 0.2m
 
 .control
 run
 rusage all
-wrdata rate.dat v(outp) v(outn) v(inp) v(inn)
+set filetype=ascii
+write rate.raw v(outp) v(outn) v(xfilter.reset) v(xfilter.cha) v(xfilter.chb)
 .endc

@@ -1,0 +1,27 @@
+* rate_ideal: 0.2 ms of the full-scale sine with ideal clock sources
+* ---------------------------------------------------------------------------
+* rate_ideal.sp   Simulation rate of the whole filter, ideal clocks
+* ---------------------------------------------------------------------------
+.include ../cells/lpf_int1.spice
+.include ../cells/lpf_int2.spice
+.include ../cells/lpf_int3.spice
+.include ../cells/lpf_int4.spice
+.include ../cells/lpf_int5.spice
+.include lpf_top_ideal.spice
+.include ../benches/harness.spice
+.param release = {8.5*period}
+
+.param amplitude = 0.35
+Vsource_p  source_p  0  SIN({common} {amplitude}  1k {release})
+Vsource_n  source_n  0  SIN({common} {-amplitude} 1k {release})
+Vchop      chop_pad  0  0
+
+.save v(outp) v(outn) v(xfilter.reset) v(xfilter.cha) v(xfilter.chb)
+.tran {period/16} 0.2m
+
+.control
+run
+rusage all
+set filetype=ascii
+write rate.raw v(outp) v(outn) v(xfilter.reset) v(xfilter.cha) v(xfilter.chb)
+.endc
