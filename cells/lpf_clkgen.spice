@@ -87,20 +87,26 @@ Xslave  master q      q_n      s s_n clear_n clear vdd vss lpf_clkgen_latch wn={
 * first step after a clock edge, whose coarse time moved edges by 2 ns.
 * rst_n and chop_off pass RC low-passes (30 ns and 5 ns), so a nanosecond
 * glitch on either pin can neither reset the filter nor move the chopper.
+* 50 kOhm, 100 fF
 Xclk_rc   clk       clk_slow   vss      lpf_clkgen_rc l=54  side=7
 Xclk_b    clk_slow  ck_b       vdd vss  lpf_clkgen_inv wn=1 wp=2.5
 Xclk      ck_b      ck         vdd vss  lpf_clkgen_inv wn=1 wp=2.5
+* 150 kOhm, 200 fF
 Xrst_rc   rst_n     rst_slow   vss      lpf_clkgen_rc l=160 side=10
 Xrst_b    rst_slow  clear      vdd vss  lpf_clkgen_inv
 Xrst      clear     clear_n    vdd vss  lpf_clkgen_inv wn=0.84 wp=2
+* 50 kOhm, 100 fF
 Xchop_rc  chop_off  chop_slow  vss      lpf_clkgen_rc l=54  side=7
 Xchop_b   chop_slow chop_b     vdd vss  lpf_clkgen_inv
 Xchop     chop_b    chop       vdd vss  lpf_clkgen_inv
 
 * taps, ck delayed for the late phases and again for the other phase's turn
+* The tap inverters drive four line gates each (about 150 fF).
+* 75 kOhm, 100 fF, early advance 5.3 ns at ff_hot
 Xlate_rc  ck_b      late_slow  vss      lpf_clkgen_rc l=80  side=7
 Xlate     late_slow late       vdd vss  lpf_clkgen_inv wn=1 wp=2.5
 Xlate_b   late      late_b     vdd vss  lpf_clkgen_inv wn=1 wp=2.5
+* 135 kOhm, 200 fF, gap 18 ns at ff_hot
 Xturn_rc  late_b    turn_slow  vss      lpf_clkgen_rc l=145 side=10
 Xturn     turn_slow turn       vdd vss  lpf_clkgen_inv wn=1 wp=2.5
 Xturn_b   turn      turn_b     vdd vss  lpf_clkgen_inv wn=1 wp=2.5
@@ -115,7 +121,7 @@ Xph1e_n   ck     turn   ph1e_n vdd vss lpf_clkgen_nand2 wn=6 wp=8
 Xph2e     ck     turn   ph2e   vdd vss lpf_clkgen_nor2  wn=3 wp=16
 Xph2e_n   ck_b   turn_b ph2e_n vdd vss lpf_clkgen_nand2 wn=6 wp=8
 
-* flip-flop clocks from the ph2 lines, master open in ph2
+* flip-flop clocks from the ph2 lines, master open in ph2, minimum gates
 Xmaster   ph2_n  slave   master   vdd vss lpf_clkgen_nor2
 Xslave    ph2    master  slave    vdd vss lpf_clkgen_nor2
 Xmaster_n master master_n         vdd vss lpf_clkgen_inv
@@ -124,17 +130,20 @@ Xslave_n  slave  slave_n          vdd vss lpf_clkgen_inv
 * reset release, rst_n taken at the end of ph1 and passed on as ph2 falls
 Xsample   clear_n sample sample_n ph1 ph1_n clear_n clear vdd vss lpf_clkgen_latch
 Xrun      sample  run    run_n    master master_n slave slave_n clear_n clear vdd vss lpf_clkgen_flop
+* 3 ns edges on 1.1 pF
 Xreset    run     reset           vdd vss lpf_clkgen_inv wn=3 wp=8
 Xreset_n  run_n   reset_n         vdd vss lpf_clkgen_inv wn=3 wp=8
 
 * Divider and chopper mode sample chop_off in the same master. The divider
 * stays in state A while chop_off is high and in the period of release.
 Xnext     state  chop   run_n next vdd vss lpf_clkgen_nor3
+* outputs drive the four chopper gates
 Xdivider  next   state  state_n   master master_n slave slave_n clear_n clear vdd vss lpf_clkgen_flop
 +         wn=1.68 wp=2 wout=1
 Xmode     chop   chop_mode mode_n master master_n slave slave_n clear_n clear vdd vss lpf_clkgen_flop
 
 * chopper lines, break before make by a delayed copy of the state
+* 55 kOhm, 100 fF, break 3.7 ns at ff_hot
 Xhold_rc  state_n   hold_slow  vss      lpf_clkgen_rc l=59  side=7
 Xhold     hold_slow hold       vdd vss  lpf_clkgen_inv wn=1 wp=2.5
 Xhold_b   hold      hold_b     vdd vss  lpf_clkgen_inv wn=1 wp=2.5

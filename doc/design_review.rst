@@ -165,3 +165,44 @@ takes 1.8 minutes a millisecond at 3e-4, so the clock generator's edges set
 the rate. The whole continuous-integration run of this revision took about
 13 minutes on 8 cores, 634 s of it in the spec check. It holds no full-scale
 run, which stays a make target until it fits its run limit (failure note 17).
+
+The rebuilt lpf_clkgen was timed with ``make review-r5``: 0.2 ms of the
+full-scale sine at tt, gear, reltol 5e-4 and KLU, one thread a run, against
+the same run with ideal pulse sources placed at the generator's measured tt
+edge times (3 ns ramps, a review netlist only). The previous generator was
+run once through the same deck for comparison. The table below gives the
+results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clocks
+     - MOS in the generator
+     - CPU per ms
+     - Time points
+     - Newton iterations
+     - Clock faults
+   * - ideal pulse sources
+     - 0
+     - 67.2 s
+     - 5808
+     - 21194
+     - 0
+   * - rebuilt lpf_clkgen
+     - 157
+     - 256.1 s
+     - 9275
+     - 53310
+     - 0
+   * - previous lpf_clkgen
+     - 211
+     - 368.6 s
+     - 10660
+     - 69208
+     - 4
+
+The rebuilt generator costs 3.8 times the ideal-clock run, against 5.5 times
+for the previous one, so the goal of 1.5 times is not met. It adds 60 % time
+points, 1.6 times the Newton iterations a point and 45 % devices. The extra
+points lie in the 5 ns to 50 ns after each clock edge, where each of its
+edges is a smooth curve through several gates instead of a linear ramp.

@@ -4,17 +4,17 @@
 * Edge delays after the clk crossing (2.5 ns into its ramp), clock bench at tt
 .param cross     = 2.5n
 .param ramp      = 3n
-.param ph1_rise  = 44.6n
+.param ph1_rise  = 44.7n
 .param ph1_fall  = 15.0n
-.param ph1e_fall = 8.2n
+.param ph1e_fall = 8.1n
 .param ph2_rise  = 38.5n
 .param ph2_fall  = 15.1n
 .param ph2e_fall = 6.7n
-.param cha_off   = 17.6n
-.param chb_on    = 24.5n
-.param chb_off   = 17.4n
-.param cha_on    = 23.2n
-.param release_at = 16.6n
+.param cha_off   = 20.9n
+.param chb_on    = 27.4n
+.param chb_off   = 20.2n
+.param cha_on    = 25.8n
+.param rel_at    = 20.5n
 
 .subckt lpf_top inp inn outp outn clk rst_n chop_off vdd vss
 
@@ -37,8 +37,8 @@ Vcha     cha     vss PULSE({vdd} 0 {release+period+cross+cha_off-ramp/2} {ramp} 
 Vcha_n   cha_n   vss PULSE(0 {vdd} {release+period+cross+cha_off-ramp/2} {ramp} {ramp} {period+cha_on-cha_off-ramp} {2*period})
 Vchb     chb     vss PULSE(0 {vdd} {release+period+cross+chb_on-ramp/2} {ramp} {ramp} {period+chb_off-chb_on-ramp} {2*period})
 Vchb_n   chb_n   vss PULSE({vdd} 0 {release+period+cross+chb_on-ramp/2} {ramp} {ramp} {period+chb_off-chb_on-ramp} {2*period})
-Vreset   reset   vss PWL(0 {vdd} {release+cross+release_at-ramp/2} {vdd} {release+cross+release_at+ramp/2} 0)
-Vreset_n reset_n vss PWL(0 0 {release+cross+release_at-ramp/2} 0 {release+cross+release_at+ramp/2} {vdd})
+Vreset   reset   vss PWL(0 {vdd} {release+cross+rel_at-ramp/2} {vdd} {release+cross+rel_at+ramp/2} 0)
+Vreset_n reset_n vss PWL(0 0 {release+cross+rel_at-ramp/2} 0 {release+cross+rel_at+ramp/2} {vdd})
 
 * ---------------------------------------------------------------------------
 * Ladder
