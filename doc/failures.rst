@@ -150,8 +150,8 @@ chopper and top-plate switches near vcmi became single devices (about 130
 transistors fewer), and the whole-filter benches run at reltol 5e-4, whose
 error is 0.05 mV rms.
 
-18. Spurious one-period resets in the whole filter (open)
-=========================================================
+18. Spurious one-period resets in the whole filter
+==================================================
 
 In the whole-filter transients at tt and ss_cold the reset line rises for
 exactly one clock period every 70 periods or so, with rst_n high throughout,
@@ -173,8 +173,7 @@ without a flip. Three attempts are recorded.
    simulator's time steps, which points at a numerical flip of a bistable
    latch, but that is not proven.
 
-Until the cause is found the rows that the resets spoil stay on the pending
-list.
+The cause and the fix are in note 22.
 
 19. Quarter-scale replica missed the OTA's balance
 ==================================================
@@ -233,3 +232,48 @@ release_cm at tt, ss_cold and ff_hot against 10 mV and 1 mV.
 
 release_cm therefore needs a change in lpf_cmfb, for example smaller or
 charge-compensated top-plate switches, or a larger sense capacitor.
+
+22. Latches flipped in the first step of a clock edge (cause of note 18)
+=======================================================================
+
+A probe of the whole filter (tt, gear, reltol 5e-4, KLU) at the first runt
+chopper state, two periods after release, showed the divider's slave latch
+change from 0 to 1.69 V within one accepted time step of 1.87 ns that began
+at the clk source's rising breakpoint. Its enable window (gap) was low at
+both ends of that step, so the windows had not overlapped and the runt was
+no race of the circuit. The clock bench had run with a 20 ns step limit and
+reltol 1e-4, which hid the event. With the whole-filter step control
+(period/16 and no smaller limit) the same generator alone gave runt states
+9, 12, 14, 124 and 249 periods after release, two half-period states, a
+two-period state and a 9 ns reset pulse over 300 periods, and a 5 ns RC on
+its clk input left the runts in the same periods.
+
+Every flip fell in the first step after a clock-edge breakpoint (0.75 ns to
+3.8 ns), which followed a step of 100 ns to 490 ns. The truncation-error
+estimate of that step is diluted by the long step before it, so it accepts a
+solution in which a closed latch has changed state, and a latch with a
+switch keeper regenerates fast enough to have such a solution in a step of a
+few nanoseconds. Which solution the Newton iteration lands on depends on
+where it starts, so the flips are repeatable for one netlist but not local
+to the latch that flips. The trapezoidal runs of note 18 showed the same
+symptoms more often; they were not rerun, so whether the trapezoidal rule
+adds a mechanism of its own is not known.
+
+Each latch of lpf_clkgen now holds its bit on a 200 fF MIM node that its
+keeper reaches only through 0.5 MOhm, so the node can move at most 9 mV/ns
+and no step shorter than about 100 ns can carry it across the threshold.
+The chopper divider is an edge-triggered flip-flop clocked by the fall of
+ph2 through an interlock that never opens master and slave together. The
+clock bench now runs 320 periods with the whole-filter step control and
+counts the faults (row clock_faults_alone).
+
+23. First cut of the new clock generator flipped at release
+===========================================================
+
+The first cut of the rebuilt lpf_clkgen used latches with switch keepers.
+At the release edge of the 320-period clock bench (tt) one step of 3.76 ns
+left the divider's and the chopper mode's slave latches flipped from 0 to 1
+and the reset sample latch at 0.77 V, although none of their inputs moved,
+which made a 10 ns runt of state B in both generators. A 16 fF capacitor on
+each latch output removed the flip in one trial run, but no step bound
+follows from it. The latches got the resistor keeper of note 22 instead.
