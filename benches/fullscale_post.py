@@ -12,6 +12,8 @@ TONE      = 1000.0
 AMPLITUDE = 0.7
 PERIODS   = 384
 WINDOW    = 256
+LENGTH    = 3e-3
+POWER     = 2e-3             # s of supply charge, ending a period before the stop
 
 
 def main():
@@ -20,8 +22,15 @@ def main():
     arguments = parser.parse_args()
 
     folder = bench.run_folder()
-    times, columns = bench.read_wrdata(folder / "fullscale.dat", 7)
+    times, columns = bench.read_wrdata(folder / "fullscale.dat", 8)
     print(f"clock_faults = {bench.clock_faults(times, *columns[:, 4:7].T)}")
+
+    # Supply charge, integrated on the meter node in coulombs
+    end = bench.RELEASE + LENGTH - bench.PERIOD
+    if times[-1] < end:
+        raise bench.BenchError(f"record ends at {times[-1]:.6g} s, before the power window ends at {end:.6g} s")
+    charge = np.interp([end - POWER, end], times, columns[:, 7])
+    print(f"power_mw = {(charge[1] - charge[0]) / POWER * bench.supply() * 1e3:.4f}")
     samples = bench.ladder_samples(times, columns, PERIODS)
     output = samples[-WINDOW:, 0] - samples[-WINDOW:, 1]
     source = samples[-WINDOW:, 2] - samples[-WINDOW:, 3]

@@ -277,3 +277,15 @@ and the reset sample latch at 0.77 V, although none of their inputs moved,
 which made a 10 ns runt of state B in both generators. A 16 fF capacitor on
 each latch output removed the flip in one trial run, but no step bound
 follows from it. The latches got the resistor keeper of note 22 instead.
+
+24. Full-scale deck simulated twice
+===================================
+
+The full-scale record was complete after 17 minutes, but ngspice then began
+the whole transient a second time and the run reached its 25 minute limit.
+A deck that holds .meas cards as well as a .control section that runs the
+analysis is simulated again in batch mode once the section ends, and the
+full-scale deck was the only one with .meas cards. This probably also
+caused the time-outs of note 17, which were not rerun. The supply charge is
+now written with the record and the power is taken from it by the post
+script, so no deck holds .meas cards.

@@ -77,12 +77,17 @@ def ladder_samples(times, values, count, release=RELEASE, period=PERIOD):
     return np.column_stack([np.interp(instants, times, column) for column in values.reshape(len(times), -1).T])
 
 
-def clock_faults(times, reset, cha, chb, chop_off=None):
-    """Clock faults of a whole-filter record, judged at half the corner's supply."""
+def supply():
+    """The corner's supply voltage."""
     vdd = os.environ.get("SIGNOFF_VDD")
     if not vdd:
-        raise BenchError("SIGNOFF_VDD is not set, so the clock lines have no threshold")
-    return clocks.count_faults(times, reset, cha, chb, PERIOD, float(vdd) / 2, chop_off=chop_off).total
+        raise BenchError("SIGNOFF_VDD is not set, so the corner's supply is unknown")
+    return float(vdd)
+
+
+def clock_faults(times, reset, cha, chb, chop_off=None):
+    """Clock faults of a whole-filter record, judged at half the corner's supply."""
+    return clocks.count_faults(times, reset, cha, chb, PERIOD, supply() / 2, chop_off=chop_off).total
 
 
 def netlist_coefficients(folder):

@@ -22,13 +22,8 @@ Vchop      chop_pad  0  0
 .save v(outp) v(outn) v(inp) v(inn) v(xfilter.reset) v(xfilter.cha) v(xfilter.chb) v(charge)
 .tran {period/16} {release+length}
 
-* The window ends a period before the stop time, which ngspice's find
-* reports as out of interval.
-.meas tran charge_start find v(charge) at={release+length-period-2m}
-.meas tran charge_end   find v(charge) at={release+length-period}
-.meas tran power_mw     param='(charge_end-charge_start)/2m*vdd*1e3'
 
 .control
 run
-wrdata fullscale.dat v(outp) v(outn) v(inp) v(inn) v(xfilter.reset) v(xfilter.cha) v(xfilter.chb)
+wrdata fullscale.dat v(outp) v(outn) v(inp) v(inn) v(xfilter.reset) v(xfilter.cha) v(xfilter.chb) v(charge)
 .endc
