@@ -9,9 +9,9 @@ REVIEW  := review/review.toml
 
 include gmid/gmid.mk
 
-.PHONY: all filter bench test signoff capacitors
+.PHONY: all filter bench test signoff capacitors layout
 
-all: gmid
+all: gmid layout
 
 # ---------------------------------------------------------------------------
 # Main job and tests
@@ -35,6 +35,23 @@ bench:
 # ---------------------------------------------------------------------------
 capacitors:
 	PYTHONPATH=. $(PYTHON) -m lpf.capacitors
+
+# ---------------------------------------------------------------------------
+# Layout of lpf_int5
+# ---------------------------------------------------------------------------
+# KLayout's Python module comes with the EDA tools' interpreter.
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/gds/lpf_int5.gds build/lvs/lpf_int5.spice
+
+build/gds/lpf_int5.gds: layout/lpf_int5.py
+	$(LAYOUT_PYTHON) layout/lpf_int5.py $@
+
+# The layout is compared with the schematic less its estimated wire and plate
+# loads, which are ideal capacitors that the extraction replaces.
+build/lvs/lpf_int5.spice: cells/lpf_int5.spice
+	mkdir -p $(@D)
+	grep -v -E '^C(wire|plate)_' $< > $@
 
 # ---------------------------------------------------------------------------
 # Design-review runs, recorded in doc/design_review.rst

@@ -1,0 +1,450 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# lpf_int5.py   Layout of the fifth integrator
+# ---------------------------------------------------------------------------
+import argparse
+from pathlib import Path
+
+import klayout.db as db
+
+# ---------------------------------------------------------------------------
+# Layers
+# ---------------------------------------------------------------------------
+LAYERS = {
+    "nwell": (64, 20), "diff":  (65, 20), "tap":   (65, 44), "poly":  (66, 20),
+    "licon": (66, 44), "li":    (67, 20), "mcon":  (67, 44), "met1":  (68, 20),
+    "via1":  (68, 44), "met2":  (69, 20), "via2":  (69, 44), "met3":  (70, 20),
+    "via3":  (70, 44), "met4":  (71, 20), "capm":  (89, 44), "nsdm":  (93, 44),
+    "psdm":  (94, 20), "lvtn":  (125, 44), "npc":  (95, 20), "label": (70, 5),
+}
+
+# ---------------------------------------------------------------------------
+# Transistor geometry, um
+# ---------------------------------------------------------------------------
+SD          = 0.43           # source or drain strip between gates
+ENDCAP      = 0.13
+BAR_GAP     = 0.40           # diffusion edge to gate bar
+BAR         = 0.30
+PAD_OFFSET  = 0.60           # diffusion edge to gate contact
+ISLAND_GAP  = 2.50
+TAP_GAP     = 1.10           # row top to tap strip
+TAP         = 0.50
+TAP_REACH   = 10.0           # islands taller than this get tap columns beside them
+CHANNEL_GAP = 2.00           # row top to first track
+TRACK       = 0.32           # met2 track width
+TRACK_PITCH = 0.56
+ROW_GAP     = 1.20           # last track to the next row's lowest shape
+SPINE       = 0.40           # met3 and met4 spine width
+SPINE_PITCH = 0.80
+
+# ---------------------------------------------------------------------------
+# Capacitor array geometry, um
+# ---------------------------------------------------------------------------
+UNIT        = 15.65          # capm side of one sky130_fd_pr__cap_mim_m3_1
+PLATE       = 0.20           # met3 bottom plate beyond capm
+PLATE_FOOT  = 1.00           # plate below capm, for the bottom-plate via
+UNIT_PITCH  = 17.30          # 1.2 um between bottom plates
+COLUMNS     = 16
+ROWS        = 19
+BRANCH_ROWS = range(7, 12)   # from4, self and sense units
+MIM_TRACK   = 0.50
+MIM_PITCH   = 1.00
+TAB         = 0.50
+TOP_TAB_X   = 7.825          # top-plate tab, from the unit's left edge
+FOOT_TAB_X  = 2.00           # bottom-plate tab
+CHANNEL_TOP = 1.60           # capm bottom to the first track
+
+# ---------------------------------------------------------------------------
+# Rows of transistors, bottom to top
+# ---------------------------------------------------------------------------
+# An island is one diffusion: kind, W, L and its terminals from left to right
+# as source or drain nets with the gate nets between them. A gate net in
+# brackets is drawn on the bar below the diffusion, every other one on the bar
+# above. Matched pairs are interleaved ABBA.
+SINK_N, SINK_P = ["vss", "vbn", "fold_n", "vbn"], ["vss", "vbn", "fold_p", "vbn"]
+CMC_N,  CMC_P  = ["vss", "cmc", "fold_n", "cmc"], ["vss", "cmc", "fold_p", "cmc"]
+PAIR_A, PAIR_B = ["tail", "gate_a", "fold_n", "gate_a"], ["tail", "[gate_b]", "fold_p", "[gate_b]"]
+LOAD_N, LOAD_P = ["vdd", "vbp", "load_n", "vbp"], ["vdd", "vbp", "load_p", "vbp"]
+
+
+def abba(first, second, end):
+    return first + second + second + first + [end]
+
+
+ROW_ISLANDS = [
+    ("nmos", "vss", [
+        ("nlvt", 4.5,  4.0,  abba(SINK_N, SINK_P, "vss")),
+        ("nlvt", 3.0,  4.0,  abba(CMC_N, CMC_P, "vss")),
+        ("nstd", 2.5,  2.0,  ["ncas_n", "vbnc", "outn", "vbnc", "ncas_n"]),
+        ("nstd", 2.5,  2.0,  ["ncas_p", "vbnc", "outp", "vbnc", "ncas_p"]),
+        ("nstd", 2.5,  2.0,  ["ncas_p", "vbnc", "outp", "vbnc", "ncas_p"]),
+        ("nstd", 2.5,  2.0,  ["ncas_n", "vbnc", "outn", "vbnc", "ncas_n"]),
+    ]),
+    ("nmos", "vss", [
+        ("nlvt", 1.0,  0.15, ["gate_a", "cha", "sumn", "[chb]", "gate_b", "cha", "sump", "[chb]", "gate_a"]),
+        ("nlvt", 2.0,  0.15, ["ncas_n", "cha", "fold_n", "[chb]", "ncas_p", "cha", "fold_p", "[chb]", "ncas_n"]),
+        ("nlvt", 2.0,  0.15, ["i4p", "ph2", "from4_bottom_p", "[ph1]", "vcmo", "[ph1]", "from4_bottom_n", "ph2", "i4n"]),
+        ("nlvt", 2.0,  0.15, ["outn", "ph2", "self_bottom_p", "[ph1]", "vcmo", "[ph1]", "self_bottom_n", "ph2", "outp"]),
+        ("nlvt", 2.0,  0.15, ["sump", "ph1e", "from4_top_p", "[ph2e]", "vcmi", "[ph2e]", "from4_top_n", "ph1e", "sumn"]),
+        ("nlvt", 2.0,  0.15, ["sump", "ph1e", "self_top_p", "[ph2e]", "vcmi", "[ph2e]", "self_top_n", "ph1e", "sumn"]),
+        ("nlvt", 2.0,  0.15, ["sump", "reset", "vcmi", "reset", "sumn"]),
+        ("nlvt", 2.0,  0.15, ["outp", "reset", "outn"]),
+        ("nlvt", 2.0,  0.15, ["outp", "ph2", "cmfb_bottom_p", "[ph1]", "vcmo", "[ph1]", "cmfb_bottom_n", "ph2", "outn"]),
+        ("nlvt", 2.0,  0.15, ["cmc", "ph2", "cmfb_top_p", "[ph1]", "vcmc", "[ph1]", "cmfb_top_n", "ph2", "cmc"]),
+    ]),
+    ("pmos", "vdd", [
+        ("plvt", 4.0,  0.35, ["pcas_n", "cha_n", "load_n", "[chb_n]", "pcas_p", "cha_n", "load_p", "[chb_n]", "pcas_n"]),
+        ("plvt", 6.0,  0.35, ["i4p", "ph2_n", "from4_bottom_p", "[ph1_n]", "vcmo", "[ph1_n]", "from4_bottom_n", "ph2_n", "i4n"]),
+        ("plvt", 6.0,  0.35, ["outn", "ph2_n", "self_bottom_p", "[ph1_n]", "vcmo", "[ph1_n]", "self_bottom_n", "ph2_n", "outp"]),
+        ("plvt", 6.0,  0.35, ["outp", "reset_n", "outn"]),
+        ("plvt", 6.0,  0.35, ["outp", "ph2_n", "cmfb_bottom_p", "[ph1_n]", "vcmo", "[ph1_n]", "cmfb_bottom_n", "ph2_n", "outn"]),
+        ("plvt", 2.5,  2.0,  ["pcas_n", "vbpc", "outn", "vbpc", "pcas_n"]),
+        ("plvt", 2.5,  2.0,  ["pcas_p", "vbpc", "outp", "vbpc", "pcas_p"]),
+        ("plvt", 2.5,  2.0,  ["pcas_p", "vbpc", "outp", "vbpc", "pcas_p"]),
+        ("plvt", 2.5,  2.0,  ["pcas_n", "vbpc", "outn", "vbpc", "pcas_n"]),
+    ]),
+    ("pmos", "vdd", [
+        ("plvt", 18.75, 1.0, ["vdd", "vbp", "tail", "vbp", "vdd", "vbp", "tail", "vbp", "vdd"]),
+        ("plvt", 2.5,  1.0,  abba(LOAD_N, LOAD_P, "vdd")),
+    ]),
+    ("pair", "tail", [
+        ("plvt", 63.0, 0.5,  abba(PAIR_A, PAIR_B, "tail")[:-1] + abba(PAIR_A, PAIR_B, "tail")),
+    ]),
+]
+
+PORTS = ["i4p", "i4n", "outp", "outn", "vcmi", "vcmo", "vbp", "vbpc", "vbn", "vbnc", "vcmc",
+         "ph1", "ph1_n", "ph1e", "ph1e_n", "ph2", "ph2_n", "ph2e", "ph2e_n",
+         "cha", "cha_n", "chb", "chb_n", "reset", "reset_n", "vdd", "vss"]
+
+# ---------------------------------------------------------------------------
+# Capacitor nets
+# ---------------------------------------------------------------------------
+# Array name: (top-plate net, bottom-plate net). The CMFB's units sit in the
+# array too, so that every unit sees the same neighbours.
+ARRAYS = {
+    "integrate_p": ("sump", "outp"),                   "integrate_n": ("sumn", "outn"),
+    "from4_p":     ("from4_top_p", "from4_bottom_p"),  "from4_n":     ("from4_top_n", "from4_bottom_n"),
+    "self_p":      ("self_top_p", "self_bottom_p"),    "self_n":      ("self_top_n", "self_bottom_n"),
+    "sense_p":     ("cmc", "outp"),                    "sense_n":     ("cmc", "outn"),
+    "switch_p":    ("cmfb_top_p", "cmfb_bottom_p"),    "switch_n":    ("cmfb_top_n", "cmfb_bottom_n"),
+}
+
+
+# ---------------------------------------------------------------------------
+# Drawing
+# ---------------------------------------------------------------------------
+class Cell:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.index[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def square(self, layer, x, y, side):
+        self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+    def text(self, name, x, y):
+        self.top.shapes(self.index["label"]).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+
+    def licons(self, x, y1, y2, layer="licon"):
+        """A column of 0.17 um cuts from y1 to y2 at x."""
+        count = max(1, int((y2 - y1 - 0.17) / 0.34) + 1)
+        start = (y1 + y2) / 2 - (count - 1) * 0.17
+        for k in range(count):
+            self.square(layer, x, start + k * 0.34, 0.17)
+
+    def mcons(self, x, y1, y2):
+        count = max(1, int((y2 - y1 - 0.17) / 0.36) + 1)
+        start = (y1 + y2) / 2 - (count - 1) * 0.18
+        for k in range(count):
+            self.square("mcon", x, start + k * 0.36, 0.17)
+
+    def write(self, path):
+        self.layout.write(str(path))
+
+
+class Pins:
+    """Where each net needs a connection: per channel, the x of every stub."""
+
+    def __init__(self):
+        self.stubs = {}
+
+    def add(self, channel, net, x, y):
+        self.stubs.setdefault(channel, []).append((net, x, y))
+
+
+def gate_contact(cell, x, y):
+    cell.square("poly", x, y, 0.37)
+    cell.square("licon", x, y, 0.17)
+    cell.square("npc", x, y, 0.47)
+    cell.square("li", x, y, 0.33)
+    cell.square("mcon", x, y, 0.17)
+    cell.square("met1", x, y, 0.32)
+
+
+def island(cell, pins, channel, kind, width, length, terminals, x0, top):
+    """Draw one diffusion with its gates and contacts; returns its right edge."""
+    fingers = (len(terminals) - 1) // 2
+    pitch = SD + length
+    right = x0 + fingers * pitch + SD
+    y0 = top - width
+    cell.box("diff", x0, y0, right, top)
+
+    implant = "psdm" if kind[0] == "p" else "nsdm"
+    cell.box(implant, x0 - 0.125, y0 - 0.125, right + 0.125, top + 0.125)
+    if kind.endswith("lvt"):
+        cell.box("lvtn", x0 - 0.25, y0 - 0.25, right + 0.25, top + 0.25)
+
+    # Source and drain strips
+    for k in range(fingers + 1):
+        x = x0 + SD / 2 + k * pitch
+        cell.licons(x, y0 + 0.06, top - 0.06)
+        cell.box("li", x - 0.085, y0 - 0.05, x + 0.085, top + 0.05)
+        cell.mcons(x, y0 + 0.06, top - 0.06)
+        cell.box("met1", x - 0.13, y0, x + 0.13, top + 0.3)
+        pins.add(channel, terminals[2 * k], x, top)
+
+    # Gates on their bars
+    above = [k for k in range(fingers) if not terminals[2 * k + 1].startswith("[")]
+    below = [k for k in range(fingers) if terminals[2 * k + 1].startswith("[")]
+    bar_top = top + BAR_GAP
+    bar_bottom = y0 - BAR_GAP
+    for k in range(fingers):
+        x = x0 + SD + k * pitch
+        if k in above:
+            cell.box("poly", x, y0 - ENDCAP if not below else y0 - ENDCAP, x + length, bar_top + BAR)
+        else:
+            cell.box("poly", x, bar_bottom - BAR, x + length, top + ENDCAP)
+    assert len({terminals[2 * k + 1] for k in above}) <= 1 and len({terminals[2 * k + 1] for k in below}) <= 1
+    if above:
+        net = terminals[2 * above[0] + 1]
+        pad = right + PAD_OFFSET
+        first = x0 + SD + above[0] * pitch
+        cell.box("poly", first, bar_top, pad, bar_top + BAR)
+        gate_contact(cell, pad, bar_top + BAR / 2)
+        pins.add(channel, net, pad, bar_top + BAR / 2)
+    if below:
+        net = terminals[2 * below[0] + 1].strip("[]")
+        pad = x0 - PAD_OFFSET
+        last = x0 + SD + below[-1] * pitch + length
+        cell.box("poly", pad, bar_bottom - BAR, last, bar_bottom)
+        gate_contact(cell, pad, bar_bottom - BAR / 2)
+        pins.add(channel, net, pad, bar_bottom - BAR / 2)
+    return right + PAD_OFFSET
+
+
+def tap_column(cell, kind, x, bottom, top):
+    """A vertical tap beside a tall island, joined to the row's tap strip."""
+    y1, y2 = bottom, top + TAP_GAP
+    cell.box("tap", x - TAP / 2, y1, x + TAP / 2, y2)
+    cell.box("psdm" if kind == "nmos" else "nsdm", x - TAP / 2 - 0.125, y1 - 0.125, x + TAP / 2 + 0.125, y2)
+    cell.licons(x, y1 + 0.1, y2 - 0.1)
+    cell.box("li", x - 0.085, y1 + 0.02, x + 0.085, y2 + 0.1)
+
+
+def tap_strip(cell, pins, channel, net, kind, left, right, top):
+    y1, y2 = top + TAP_GAP, top + TAP_GAP + TAP
+    cell.box("tap", left, y1, right, y2)
+    cell.box("psdm" if kind == "nmos" else "nsdm", left - 0.125, y1 - 0.125, right + 0.125, y2 + 0.125)
+    y = (y1 + y2) / 2
+    x = left + 0.3
+    while x < right - 0.3:
+        cell.square("licon", x, y, 0.17)
+        x += 0.6
+    cell.box("li", left + 0.1, y - 0.165, right - 0.1, y + 0.165)
+    cell.square("mcon", right - 0.3, y, 0.17)
+    cell.square("met1", right - 0.3, y, 0.32)
+    pins.add(channel, net, right - 0.3, y)
+
+
+# ---------------------------------------------------------------------------
+# Placement of the capacitor units
+# ---------------------------------------------------------------------------
+def mirror(row, column):
+    return ROWS - 1 - row, COLUMNS - 1 - column
+
+
+def spread(cells, counts):
+    """Deal the names over the cells so that each name is spread evenly."""
+    total = sum(counts.values())
+    dealt = {name: 0 for name in counts}
+    result = {}
+    for index, cell in enumerate(cells):
+        name = max(counts, key=lambda n: (counts[n] * (index + 1) / total - dealt[n], counts[n]))
+        dealt[name] += 1
+        result[cell] = name
+    return result
+
+
+def unit_plan():
+    """{(row, column): array} with every array point-symmetric about the centre."""
+    half = [(r, c) for r in range(ROWS) for c in range(COLUMNS) if (r, c) < mirror(r, c)]
+    branch = [cell for cell in half if cell[0] in BRANCH_ROWS]
+    integrate = [cell for cell in half if cell[0] not in BRANCH_ROWS]
+    plan = {}
+
+    # The odd arrays take one unit each of a mirrored pair near the centre
+    centre = (ROWS // 2, COLUMNS // 2 - 1)
+    plan[centre], plan[mirror(*centre)] = "from4_p", "from4_n"
+    sense = (ROWS // 2, COLUMNS // 2 - 3)
+    plan[sense], plan[mirror(*sense)] = "sense_p", "sense_n"
+    branch = [cell for cell in branch if cell not in (centre, sense)]
+    dealt = spread(sorted(branch, key=lambda rc: (rc[0], rc[1] if rc[0] % 2 else -rc[1])),
+                   {"from4_p": 11, "from4_n": 11, "self_p": 8, "self_n": 8})
+
+    corners = [(0, 0), (0, COLUMNS - 1)]
+    dealt[corners[0]], dealt[corners[1]] = "switch_p", "switch_n"
+    rest = [cell for cell in integrate if cell not in corners]
+    for index, cell in enumerate(sorted(rest, key=lambda rc: (rc[0], rc[1]))):
+        dealt[cell] = "integrate_p" if (index + cell[0]) % 2 == 0 else "integrate_n"
+    for cell, name in dealt.items():
+        plan[cell] = name
+        plan[mirror(*cell)] = name
+    return plan
+
+
+# ---------------------------------------------------------------------------
+# Build
+# ---------------------------------------------------------------------------
+def build(name="lpf_int5"):
+    cell = Cell(name)
+    pins = Pins()
+    plan = unit_plan()
+
+    # Nets of each capacitor row's channel: bottom plates, shield, top plates
+    mim_rows = []
+    for row in range(ROWS):
+        arrays = [plan[(row, column)] for column in range(COLUMNS)]
+        bottoms = sorted({ARRAYS[a][1] for a in arrays})
+        tops = sorted({ARRAYS[a][0] for a in arrays})
+        mim_rows.append(bottoms + ["vss"] + tops)
+
+    # Spine order, one column a net
+    row_nets = [sorted({t.strip("[]") for i in islands for t in i[3]} | {tap}) for _, tap, islands in ROW_ISLANDS]
+    spread_nets = {}
+    for channel, nets in enumerate(row_nets):
+        for net in nets:
+            spread_nets.setdefault(net, set()).add(channel)
+    mim_nets = sorted({net for nets in mim_rows for net in nets})
+    spined = sorted({net for net in spread_nets if len(spread_nets[net]) > 1 or net in mim_nets} | set(PORTS))
+    spine_x = {net: 1.0 + k * SPINE_PITCH for k, net in enumerate(spined)}
+    rows_left = 1.0 + len(spined) * SPINE_PITCH + 2.0
+
+    # Transistor rows and their channels
+    y = 3.0
+    tracks = {}
+    for channel, (kind, tap, islands) in enumerate(ROW_ISLANDS):
+        lowest = max(w + (BAR_GAP + BAR + 0.4 if any(t.startswith("[") for t in terms) else ENDCAP + 0.3)
+                     for _, w, _, terms in islands)
+        top = y + lowest
+        x = rows_left + 2.5
+        for device, width, length, terminals in islands:
+            start = x
+            x = island(cell, pins, channel, device, width, length, terminals, x, top) + ISLAND_GAP
+            if width > TAP_REACH:
+                tap_column(cell, kind, start - 1.4, top - width, top)
+                tap_column(cell, kind, x - ISLAND_GAP + 0.8, top - width, top)
+        right = x
+        tap_strip(cell, pins, channel, tap, kind, rows_left, right, top)
+        if kind != "nmos":
+            cell.box("nwell", rows_left - 0.5, y - 0.3, right + 0.5, top + TAP_GAP + TAP + 0.5)
+
+        # One track a net; stubs rise from every pin to their track
+        nets = sorted({net for net, _, _ in pins.stubs[channel]})
+        base = top + CHANNEL_GAP
+        for index, net in enumerate(nets):
+            track_y = base + index * TRACK_PITCH
+            xs = [px for n, px, _ in pins.stubs[channel] if n == net]
+            left = spine_x[net] - 0.2 if net in spine_x else min(xs) - 0.2
+            cell.box("met2", left, track_y - TRACK / 2, max(xs) + 0.2, track_y + TRACK / 2)
+            tracks.setdefault(net, []).append(track_y)
+            if net in spine_x:
+                cell.square("via2", spine_x[net], track_y, 0.2)
+            for n, px, py in pins.stubs[channel]:
+                if n == net:
+                    cell.box("met1", px - 0.13, py, px + 0.13, track_y + 0.16)
+                    cell.square("via1", px, track_y, 0.15)
+        y = base + len(nets) * TRACK_PITCH + ROW_GAP + 2.0
+    split = y
+
+    # Capacitor array, with one ring of dummy units
+    array_left = rows_left + 2.0
+    unit_y = []
+    y = split + 2.0
+    for row in range(-1, ROWS + 1):
+        if 0 <= row < ROWS:
+            y += CHANNEL_TOP + len(mim_rows[row]) * MIM_PITCH + 1.4
+        unit_y.append(y)
+        y += UNIT + PLATE + PLATE_FOOT + 1.5
+    for row in range(-1, ROWS + 1):
+        base = unit_y[row + 1]
+        for column in range(-1, COLUMNS + 1):
+            ux = array_left + (column + 1) * UNIT_PITCH
+            cell.box("capm", ux, base, ux + UNIT, base + UNIT)
+            cell.box("met3", ux - PLATE, base - PLATE_FOOT, ux + UNIT + PLATE, base + UNIT + PLATE)
+            for i in range(4):
+                for j in range(4):
+                    cell.square("via3", ux + TOP_TAB_X - 0.9 + 0.6 * i, base + UNIT / 2 - 0.9 + 0.6 * j, 0.2)
+            cell.square("via3", ux + FOOT_TAB_X, base - 0.6, 0.2)
+            if 0 <= row < ROWS and 0 <= column < COLUMNS:
+                top_net, bottom_net = ARRAYS[plan[(row, column)]]
+                cell.square("met4", ux + TOP_TAB_X, base + UNIT / 2, 3.0)
+                channel = mim_rows[row]
+                for net, tab_x in ((top_net, TOP_TAB_X), (bottom_net, FOOT_TAB_X)):
+                    track_y = base - CHANNEL_TOP - channel.index(net) * MIM_PITCH - MIM_TRACK / 2
+                    start = base + UNIT / 2 if net == top_net else base - 0.6 + 0.165
+                    cell.box("met4", ux + tab_x - TAB / 2, track_y - 0.165, ux + tab_x + TAB / 2, start)
+                    cell.square("via3", ux + tab_x, track_y, 0.2)
+            else:
+                # Dummy: both plates on vss, joined to the neighbours in the ring
+                cell.box("met4", ux + 1.5, base - 0.8, ux + 9.5, base + 9.5)
+                if column in (-1, COLUMNS) and row < ROWS:
+                    cell.box("met4", ux + 1.75, base + 9.5, ux + 2.25, unit_y[row + 2] - 0.8)
+                if row in (-1, ROWS) and column < COLUMNS:
+                    cell.box("met4", ux + 9.5, base + 4.75, ux + UNIT_PITCH + 1.5, base + 5.25)
+
+    # Capacitor channels, tracks on met3 out to the spines
+    for row in range(ROWS):
+        base = unit_y[row + 1]
+        for index, net in enumerate(mim_rows[row]):
+            track_y = base - CHANNEL_TOP - index * MIM_PITCH - MIM_TRACK / 2
+            columns = [c for c in range(COLUMNS) if net in ARRAYS[plan[(row, c)]]]
+            right = array_left + (max(columns) + 1) * UNIT_PITCH + TOP_TAB_X + 0.5 if columns else array_left
+            cell.box("met3", spine_x[net] - 0.3, track_y - MIM_TRACK / 2, right, track_y + MIM_TRACK / 2)
+            cell.square("via3", spine_x[net], track_y, 0.2)
+            tracks.setdefault(net, []).append(track_y)
+
+    # Ring to vss, a met3 strap under the spines
+    ring_y = unit_y[0] + 3.0
+    cell.box("met3", spine_x["vss"] - 0.3, ring_y - 0.5, array_left, ring_y + 0.5)
+    cell.square("via3", spine_x["vss"], ring_y, 0.2)
+    tracks["vss"].append(ring_y)
+
+    # Spines, met3 below the array and met4 beside it
+    for net, x in spine_x.items():
+        # ph1e_n and ph2e_n reach no device of the schematic, so they are
+        # bare labelled stubs
+        low = 1.0 if net in PORTS else min(tracks[net]) - 0.3
+        high = max(tracks.get(net, [low + 1.7])) + 0.3
+        cell.box("met3", x - SPINE / 2, low, x + SPINE / 2, min(high, split + 1.0))
+        if high > split:
+            cell.square("via3", x, split + 0.5, 0.2)
+            cell.box("met4", x - SPINE / 2, split, x + SPINE / 2, high)
+        if net in PORTS:
+            cell.text(net, x, 1.3)
+    return cell
+
+
+def main():
+    parser = argparse.ArgumentParser(description="draw lpf_int5")
+    parser.add_argument("gds", nargs="?", default="build/gds/lpf_int5.gds")
+    arguments = parser.parse_args()
+    Path(arguments.gds).parent.mkdir(parents=True, exist_ok=True)
+    build().write(arguments.gds)
+
+
+if __name__ == "__main__":
+    main()
