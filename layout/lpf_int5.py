@@ -130,6 +130,18 @@ ARRAYS = {
 }
 
 
+# Top plates and summing nodes rest near vcmi. Their spines and tracks are
+# kept together behind a vss spine or track, because a switched bottom plate
+# beside them over hundreds of um couples enough charge to move the gain.
+QUIET = {top for top, _ in ARRAYS.values()} | {"sump", "sumn"}
+
+
+def shielded(nets):
+    """Switched nets first, then vss, then the quiet nets."""
+    nets = set(nets)
+    return sorted(nets - QUIET - {"vss"}) + ["vss"] * ("vss" in nets) + sorted(nets & QUIET)
+
+
 # ---------------------------------------------------------------------------
 # Drawing
 # ---------------------------------------------------------------------------
@@ -318,9 +330,7 @@ def build(name="lpf_int5"):
     mim_rows = []
     for row in range(ROWS):
         arrays = [plan[(row, column)] for column in range(COLUMNS)]
-        bottoms = sorted({ARRAYS[a][1] for a in arrays})
-        tops = sorted({ARRAYS[a][0] for a in arrays})
-        mim_rows.append(bottoms + ["vss"] + tops)
+        mim_rows.append(shielded({net for a in arrays for net in ARRAYS[a]} | {"vss"}))
 
     # Spine order, one column a net
     row_nets = [sorted({t.strip("[]") for i in islands for t in i[3]} | {tap}) for _, tap, islands in ROW_ISLANDS]
@@ -329,7 +339,7 @@ def build(name="lpf_int5"):
         for net in nets:
             spread_nets.setdefault(net, set()).add(channel)
     mim_nets = sorted({net for nets in mim_rows for net in nets})
-    spined = sorted({net for net in spread_nets if len(spread_nets[net]) > 1 or net in mim_nets} | set(PORTS))
+    spined = shielded({net for net in spread_nets if len(spread_nets[net]) > 1 or net in mim_nets} | set(PORTS))[::-1]
     spine_x = {net: 1.0 + k * SPINE_PITCH for k, net in enumerate(spined)}
     rows_left = 1.0 + len(spined) * SPINE_PITCH + 2.0
 
@@ -353,7 +363,7 @@ def build(name="lpf_int5"):
             cell.box("nwell", rows_left - 0.5, y - 0.3, right + 0.5, top + TAP_GAP + TAP + 0.5)
 
         # One track a net; stubs rise from every pin to their track
-        nets = sorted({net for net, _, _ in pins.stubs[channel]})
+        nets = shielded({net for net, _, _ in pins.stubs[channel]})
         base = top + CHANNEL_GAP
         for index, net in enumerate(nets):
             track_y = base + index * TRACK_PITCH
