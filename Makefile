@@ -9,7 +9,7 @@ REVIEW  := review/review.toml
 
 include gmid/gmid.mk
 
-.PHONY: all filter bench test signoff capacitors layout
+.PHONY: all filter bench test signoff capacitors layout picture
 
 all: gmid layout
 
@@ -46,6 +46,10 @@ layout: build/gds/lpf_int5.gds build/lvs/lpf_int5.spice
 
 build/gds/lpf_int5.gds: layout/lpf_int5.py
 	$(LAYOUT_PYTHON) layout/lpf_int5.py $@
+
+# The committed picture doc/lpf_int5.png is made here
+picture: build/gds/lpf_int5.gds
+	$(LAYOUT_PYTHON) layout/picture.py $< doc/lpf_int5.png
 
 # The layout is compared with the schematic less its estimated wire and plate
 # loads, which are ideal capacitors that the extraction replaces.
