@@ -175,3 +175,15 @@ without a flip. Three attempts are recorded.
 
 Until the cause is found the rows that the resets spoil stay on the pending
 list.
+
+19. Switched spines beside the top plates of lpf_int5
+=====================================================
+
+The first extraction of the drawn lpf_int5 read a DC gain 0.29 % above its
+unit ratio at tt, against 0.04 % on the schematic. Its spines were ordered
+by name, so from4_bottom_p ran beside from4_top_n and self_bottom_p beside
+self_top_n for about 600 um, with 40 fF to 56 fF between each pair. Each
+such coupling injects a bottom plate's swing into the other side's summing
+node and acts as a branch capacitor of its own. The top-plate and
+summing-node spines and tracks are now grouped behind a vss spine or track,
+and the error is 0.13 % to 0.19 % over the three corners.
