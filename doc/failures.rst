@@ -290,9 +290,6 @@ caused the time-outs of note 17, which were not rerun. The supply charge is
 now written with the record and the power is taken from it by the post
 script, so no deck holds .meas cards.
 
-Until the cause is found the rows that the resets spoil stay on the pending
-list.
-
 25. Switched spines beside the top plates of lpf_int5
 =====================================================
 
