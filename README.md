@@ -116,3 +116,8 @@ whole sign-off runs with `make signoff`, and one bench at one corner with
 `make bench BENCH=loop CORNER=ss_cold`. The design-review runs are make
 targets (`make review-r1` and so on), recorded in `doc/design_review.rst`.
 Design failures met so far are kept in `doc/failures.rst`.
+
+lpf_int5 is drawn by `layout/lpf_int5.py` into `build/gds/lpf_int5.gds`
+(`make layout`) and signed off on its own in `signoff/lpf_int5.toml`, with
+DRC, LVS, a capacitance extraction and its gain row at every corner.
+`make picture` redraws `doc/lpf_int5.png` from that GDS.
