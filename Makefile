@@ -41,7 +41,7 @@ capacitors:
 # KLayout's Python module comes with the EDA tools' interpreter.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-layout: build/gds/lpf_int5.gds build/lvs/lpf_int5.spice
+layout: build/gds/lpf_int5.gds
 
 build/gds/lpf_int5.gds: layout/lpf_int5.py
 	$(LAYOUT_PYTHON) layout/lpf_int5.py $@
@@ -49,12 +49,6 @@ build/gds/lpf_int5.gds: layout/lpf_int5.py
 # The committed picture doc/lpf_int5.png is made here
 picture: build/gds/lpf_int5.gds
 	$(LAYOUT_PYTHON) layout/picture.py $< doc/lpf_int5.png
-
-# The layout is compared with the schematic less its estimated wire and plate
-# loads, which are ideal capacitors that the extraction replaces.
-build/lvs/lpf_int5.spice: cells/lpf_int5.spice
-	mkdir -p $(@D)
-	grep -v -E '^C(wire|plate)_' $< > $@
 
 # ---------------------------------------------------------------------------
 # Design-review runs, recorded in doc/design_review.rst

@@ -12,7 +12,7 @@ from lpf import bench, ladder, netlist, spectrum
 
 KNOWN   = 5e-3               # V, in series with int1's OTA input
 LENGTH  = 0.5e-3
-CELLS   = [f"cells/lpf_int{k}.spice" for k in range(2, 6)] + ["cells/lpf_top.spice"]
+CELLS   = [f"cells/lpf_int{k}.spice" for k in range(2, 5)] + ["cells/lpf_top.spice"]
 
 DECK = """* chopoff: chop_off asserted in chopper state {state}
 .include {header}

@@ -33,7 +33,7 @@ DECK = """* int5: lpf_int5 as a lossy integrator, DC at I4, two levels
 * Supply and bias
 * ---------------------------------------------------------------------------
 Vdd      vdd      0  {{vdd}}
-Xbias    vbp vbpc vbn vbnc vcmc vcmi vcmo vdd 0 lpf_bias
+Xbias    vbp vbpc vbn vbnc vcmc vcmc vcmi vcmo vdd 0 lpf_bias
 .nodeset v(vbn)=0.6 v(vbp)={{vdd-0.7}} v(vbpc)={{vdd-0.95}} v(vbnc)=0.9 v(xbias.core_g)={{vdd-0.55}}
 
 * ---------------------------------------------------------------------------

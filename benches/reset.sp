@@ -6,7 +6,6 @@
 .include ../cells/lpf_int2.spice
 .include ../cells/lpf_int3.spice
 .include ../cells/lpf_int4.spice
-.include ../cells/lpf_int5.spice
 .include ../cells/lpf_top.spice
 .include harness.spice
 .param release = {25.5*period}

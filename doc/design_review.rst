@@ -6,7 +6,8 @@ Design review of imari-lowpass
 ==============================
 
 The plan was reviewed before any design work, and a second reading of the
-plan and the specification added two cases (C1 and C2). The table below gives
+plan and the specification added two cases (S1 and S2). The review of the
+first landing added L1 to L3, and the review of the changed plan C1 to C5. The table below gives
 each failing case, its severity, the fix and the test or run that covers it,
 with the result of that run in this revision. A run named ``signoff run`` is
 the continuous-integration run of ``signoff/lpf.toml``; ``make review-rN``
@@ -30,30 +31,29 @@ runs are design-review make targets outside it.
        is not counted as distortion.
      - Unit tests: the ideal ladder's output reads -302.6 dBc with its modes
        (-68.3 dBc without), and a 0.1 % third harmonic with 5 % ringing at the
-       slowest pole reads -60.000 dBc. fullscale prints ``thd_floor_db``.
-       The 90 degree run is ``make review-r1``; it was not completed in this
-       revision, because a full-scale run exceeds its time limit (failure
-       note 17) and the machine was kept for continuous integration.
+       slowest pole reads -60.000 dBc. ``make filter`` at tt read -76.1 dBc
+       (-69.1 dBc without the modes), floor -300.8 dBc. The 90 degree run
+       (``make review-r1``) is recorded in section 3.
    * - R2
      - Unchopped PMOS loads give 2.7 mV of output offset, sigma.
      - major
      - A third chopper between each load and its cascode.
      - ``make review-r2`` (2 mV in series with one int1 load gate, no other
-       mismatch), run once at tt: the output mean moved 0.035 mV (limit
-       0.1 mV). That run used the netlist before the rst_n low-pass and may
-       hold the spurious resets of failure note 18. Offset row over 6
-       mismatch samples in ``signoff run``: 0.004 mV to 0.29 mV, met.
+       mismatch) with the rebuilt clock generator is recorded in section 3.
+       Offset row over 6 mismatch samples in ``signoff run``: 0.041 mV to
+       0.245 mV, met, clock_faults 0 in every sample.
    * - R3
      - Outputs shorted in reset with the CMFB clamped leave the common mode
        undefined.
      - major
-     - Summing nodes to vcmi in reset, CMFB still clocked. Outputs tied to
-       vcmo pulled the reference (see the failure notes), so the outputs are
-       shorted to each other and the running CMFB holds their common mode.
+     - Summing nodes to vcmi in reset, CMFB still clocked, outputs shorted
+       to each other while the running CMFB holds their common mode. The
+       CMFB refreshes against vcmc from a replica of the OTA's half circuit
+       (L3), and the reference string carries 40 uA.
      - reset bench in ``signoff run``, rows reset_cm and release_cm at every
-       corner: 15.1, 22.3 and 29.0 mV in reset and 16.1, 3.1 and 29.3 mV
-       after release at tt, ss_cold and ff_hot, missed and listed. The CMFB
-       carries the OTA's sink offset to the outputs (failure notes 10, 14).
+       corner: 2.9, 3.0 and 3.7 mV in reset (met) and 1.26, 2.13 and
+       2.16 mV after release at tt, ss_cold and ff_hot (missed, listed with
+       three attempts in failure note 21).
    * - R4
      - At ss_cold the stack has no headroom for 0.25 V per device.
      - major
@@ -67,18 +67,18 @@ runs are design-review make targets outside it.
      - The CPU budget left out fault reruns and rested on reltol 1e-3.
      - major
      - Faults on short benches, rate measured before the benches were
-       finished.
-     - ``make review-r5`` and the runs recorded in section 2. The
-       full-scale transient still exceeds its run limit (failure note 17).
+       finished, gear integration with a measured tolerance.
+     - ``make review-tolerance`` and ``make review-r5``, section 2. The
+       full-scale transient runs in ``signoff run`` again.
    * - R6
      - Each OTA also charges the downstream sampling capacitors.
      - minor
      - Settling budgeted at 45 % duty with the downstream capacitors.
-     - ``make review-r6`` (I2 per period at ss_cold, 45 % duty, against
-       phases ten times longer) ran once, but its slow run holds a spurious
-       reset (failure note 18), so its 225 mV difference says nothing about
-       settling yet. settling row (loop.tau_us at most 0.35 us) in
-       ``signoff run``: 0.267, 0.320 and 0.211 us, met.
+     - settling row (loop.tau_us at most 0.35 us) in ``signoff run``:
+       0.267, 0.320 and 0.211 us, met. ``make review-r6`` with the rebuilt
+       clock generator read 104.4 mV between the normal and the slow run at
+       ss_cold (I2 peak 0.72 V). A difference this large is no settling
+       error, and its cause was not analysed, so R6 stays open.
    * - R7
      - The hold network can leave 18 degrees of phase margin.
      - minor
@@ -106,65 +106,127 @@ runs are design-review make targets outside it.
      - Mean over the last 32 chopper periods only.
      - Unit test: the ladder's step response reads its final value within
        1 %.
-   * - C1
+   * - S1
      - The offset row has only a maximum, so a large negative offset passes.
      - major
      - The offset bench prints the magnitude of each sample's mean, before
        the worst is picked.
      - Unit tests: a negative offset reads as its magnitude, and the worst
        of [-5, 1] and [1, -5] is 5.
-   * - C2
+   * - S2
      - The production test mode is never run on transistors.
      - major
      - A whole-filter bench with a known 5 mV offset at int1's OTA input,
        chop_off asserted once in chopper state A and once in state B.
      - chopoff bench in ``signoff run`` at tt, rows chop_test and
-       chop_test_state: asserted in state A the output reads 14.185 mV
-       against 14.185 mV expected, asserted in state B it reads -60.7 mV.
-       Both rows missed and listed.
+       chop_test_state: 14.191 mV asserted in state A and 14.193 mV in
+       state B against 14.185 mV expected (ratio 1.0005), chopper held in
+       state A in both, met. The misses of the previous revision came from
+       the clock faults of failure note 22.
+   * - L1
+     - ngspice's trapezoidal rule, and gear after a long step, let latches
+       of lpf_clkgen flip inside one step at a clock edge (one-period resets,
+       runt and slipped chopper states).
+     - blocker
+     - Every clocked transient on gear. lpf_clkgen rebuilt with
+       resistor-kept latches and edge-triggered flip-flops clocked by the
+       fall of ph2 (failure note 22). clock_faults counted in every
+       whole-filter bench.
+     - Rows clock_faults_* in ``signoff run``: 0 in fullscale, twotone (three
+       corners), offset (six samples), reset (three corners), chopoff, and
+       the 320-period clock bench at three corners.
+   * - L2
+     - The clock generator tripled the filter's CPU cost, and fullscale left
+       continuous integration.
+     - major
+     - Smaller generator (157 MOS against 211), KLU, fullscale back in
+       ``signoff run``.
+     - ``make review-r5``, section 2: 3.8 times the ideal-clock run against
+       the goal of 1.5, missed. The full-scale run takes about 15 minutes.
+   * - L3
+     - The CMFB referred to vbn carried the fold sinks' imbalance to the
+       outputs.
+     - minor
+     - Refresh against vcmc from a replica of the OTA's half circuit.
+     - Rows reset_cm (met) and release_cm (missed, failure note 21).
+   * - C1
+     - An extraction lists every drawn finger, which raises every filter
+       run's cost.
+     - major
+     - The pair drawn as 2 x 8 fingers of W 63, the rest ABBA.
+     - The extraction holds 112 MOS against 63 schematic instances. The
+       rate of a whole filter run with the extraction is not timed yet.
+   * - C2
+     - chop_off sampled separately by lpf_clkgen and lpf_ctrl.
+     - major
+     - lpf_clkgen brings out chop_mode, sampled by the same flip-flop edge
+       as the divider.
+     - Logic bench of lpf_ctrl, not built yet.
+   * - C3
+     - The vcmc replica loop is a feedback amplifier that no bench checked.
+     - major
+     - Its loop gain and start measured at every corner.
+     - Rows vcmc_pm (78.6, 77.9 and 78.3 degrees) and vcmc_start (3.7, 2.7
+       and 4.8 mV) at tt, ss_cold and ff_hot in ``signoff run``, met.
+   * - C4
+     - A ready stuck low would pass in 2 ms runs.
+     - minor
+     - twotone and fullscale last past the count.
+     - lpf_ctrl is not built yet.
+   * - C5
+     - The power table misadded and left out the replica.
+     - minor
+     - Table per OTA with the replica and the 40 uA reference string.
+     - Row power at tt from the full-scale run: 0.467 mW, met.
 
 2. Simulation rate
 ==================
 
-The rate of the whole filter was measured on 0.5 ms of the full-scale sine
-at tt, before the benches were finished, with the make target
-``make review-r5`` and three further tolerances run the same way. Each run
-had one core, with other runs sharing the machine. The table below gives the
-CPU time per simulated millisecond and the RMS difference of the ladder's
-samples from the run at reltol 1e-4, after a gain and delay fit. These runs
-used the netlist before the switches near vcmi became single devices.
+Every clocked transient integrates with gear at the default trtol. The
+tolerance and the solver were chosen with ``make review-tolerance``: 0.56 ms
+of the full-scale sine at tt through the whole filter with the rebuilt
+lpf_clkgen, five runs side by side on one thread each, while a sign-off run
+shared the machine, so the CPU times are higher than on an idle machine
+(the reltol 5e-4 KLU run took 4.3 minutes a millisecond alone in
+``make review-r5``). The table below gives the CPU time per simulated
+millisecond and the RMS difference of the ladder's output samples from the
+reltol 1e-4 run after a gain and delay fit. None of the runs had a clock
+fault.
 
 .. list-table::
    :header-rows: 1
 
-   * - Options
+   * - Solver and reltol
      - CPU per ms
+     - Time points
      - Difference, mV rms
-   * - reltol 1e-3
-     - 5.2 min
-     - 0.89
-   * - reltol 5e-4
-     - 6.4 min
-     - 0.048
-   * - reltol 3e-4
-     - 9.0 min
-     - 0.046
-   * - reltol 3e-4, trtol 20
-     - 4.9 min
-     - 0.47
-   * - reltol 1e-4
-     - 20.8 min
+   * - KLU, 1e-4
+     - 10.4 min
+     - 73648
      - reference
-   * - reltol 1e-4, trtol 20
-     - 10.6 min
-     - 0.037
+   * - KLU, 2e-4
+     - 9.0 min
+     - 57395
+     - 0.012
+   * - KLU, 5e-4
+     - 7.7 min
+     - 40406
+     - 0.038
+   * - KLU, 1e-3
+     - 5.8 min
+     - 28194
+     - 0.044
+   * - Sparse, 5e-4
+     - 9.5 min
+     - 40492
+     - 0.039
 
-The whole-filter benches run at reltol 5e-4, inside the plan's 8 minutes a
-millisecond. With ideal pulse sources in place of lpf_clkgen the same run
-takes 1.8 minutes a millisecond at 3e-4, so the clock generator's edges set
-the rate. The whole continuous-integration run of this revision took about
-13 minutes on 8 cores, 634 s of it in the spec check. It holds no full-scale
-run, which stays a make target until it fits its run limit (failure note 17).
+The whole-filter benches run with KLU at reltol 5e-4. Sparse gives the same
+samples at 1.24 times the CPU. Reltol 1e-3 would save a quarter of the time
+with a difference still far below a -60 dBc harmonic (0.5 mV rms), but it
+let latch flips through with the previous generator, so 5e-4 is kept until
+longer runs at 1e-3 show no clock fault. .noise stays on Sparse, which is
+the only solver that it accepts.
 
 The rebuilt lpf_clkgen was timed with ``make review-r5``: 0.2 ms of the
 full-scale sine at tt, gear, reltol 5e-4 and KLU, one thread a run, against

@@ -59,40 +59,53 @@ The filter's ports are listed in the table below.
 
 ## 3. Results
 
-The figures below come from the continuous-integration run of this revision
-(`signoff run signoff/lpf.toml`), on the schematic with junction areas and
-estimated wire loads. Noise is an estimate from .noise of lpf_ota and the
-sampled-data budget. Rows marked open are listed in `signoff/pending` with
-their reasons, and rows of the model and the control logic are not built.
+The figures below come from one whole sign-off run of this revision's
+circuits (`signoff run signoff/lpf.toml`), made before lpf_int5 was drawn,
+so they are taken on the schematic with junction areas and estimated wire
+loads. The full-scale figures come from `make filter` on the same netlist,
+because in the sign-off run the full-scale deck simulated its transient
+twice and reached its time limit (failure note 24, fixed since). Noise is
+an estimate from .noise of lpf_ota and the sampled-data budget. Rows marked
+open are listed in `signoff/pending` with their reasons, and rows of the
+model and the control logic are not built.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| gain_1k (dB) | -0.5 to 0.5 | -1.71 | -1.82 | -0.03 | open, spurious resets |
-| function, attenuation at 8 kHz (dB) | 35 or more | 34.96 | 28.13 | 41.17 | open, spurious resets |
-| thd, power, function_tt | -60 dBc, 0.65 mW, 0.5 dB | | | | open, full-scale run over its time limit |
+| gain_1k (dB) | -0.5 to 0.5 | -0.030 | -0.039 | -0.021 | met |
+| function, attenuation at 8 kHz (dB) | 35 or more | 41.18 | 41.17 | 41.18 | met |
+| thd (dBc) | -60 or less | -76.1 | | | met |
+| power (mW) | 0.65 or less | 0.467 | | | met |
+| function_tt, full-scale gain (dB) | -0.5 to 0.5 | -0.029 | | | met |
 | noise, estimate (uVrms) | 60 or less | 29.7 | 26.5 | 33.4 | met |
-| offset, worst of 6 samples (mV) | 2 or less | 0.29 | | | met |
-| loop_pm (deg) | 60 or more | 69.9 | 72.6 | 68.4 | met |
+| offset, worst of 6 samples (mV) | 2 or less | 0.245 | | | met |
+| loop_pm (deg) | 60 or more | 69.8 | 72.6 | 68.4 | met |
 | cm_pm (deg) | 45 or more | 76.8 | 75.9 | 77.5 | met |
+| vcmc_pm, replica loop (deg) | 60 or more | 78.6 | 77.9 | 78.3 | met |
 | startup, bias ratio | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | met |
+| vcmc_start (mV) | 10 or less | 3.7 | 2.7 | 4.8 | met |
 | OTA gain, int1 network (dB) | 66 or more | 70.1 | 71.0 | 68.7 | met |
-| gain at 0.37 V per side (dB) | 60 or more | 66.0 | 67.1 | 63.6 | met |
+| gain at 0.37 V per side (dB) | 60 or more | 66.0 | 67.1 | 63.3 | met |
 | settling time constant (us) | 0.35 or less | 0.267 | 0.320 | 0.211 | met |
-| non-overlap gap (ns) | 10 to 150 | 17.4 | 23.2 | 14.2 | met |
-| early-phase advance (ns) | 3 or more | 4.2 | 5.8 | 3.3 | met |
-| chopper break (ns) | -20 to -1 | -2.3 | -2.9 | -1.9 | met |
-| clock generator current (uA) | 10 or less | 3.4 | 3.2 | 3.6 | met |
+| non-overlap gap (ns) | 10 to 150 | 23.5 to 29.7 | 31.5 to 41.0 | 18.2 to 21.9 | met |
+| early-phase advance (ns) | 3 or more | 6.9 | 9.2 | 5.3 | met |
+| chopper break (ns) | -20 to -1 | -4.7 | -6.3 | -3.7 | met |
+| clock generator current (uA) | 10 or less | 3.6 | 3.3 | 3.9 | met |
 | switch resistance, 0.4 V to 1.3 V (kOhm) | 3 or less | 1.37 | 2.71 | 0.97 | met |
-| reset_cm (mV) | 10 or less | 15.1 | 22.3 | 29.0 | open |
-| release_cm (mV) | 1 or less | 16.1 | 3.1 | 29.3 | open |
-| chop_test, un-chopped offset over expected | 0.9 to 1.1 | 1.000 in state A, -4.28 in state B | | | open |
+| clock_faults, every whole-filter run and the 320-period clock bench | 0 | 0 | 0 | 0 | met |
+| reset_cm (mV) | 10 or less | 2.9 | 3.0 | 3.7 | met |
+| release_cm (mV) | 1 or less | 1.26 | 2.13 | 2.16 | open |
+| chop_test, un-chopped offset over expected | 0.9 to 1.1 | 1.0005 (14.191 mV in state A, 14.193 mV in state B) | | | met |
 
-The response below was drawn by `doc/plots.py` from the same run's twotone
-records: the ideal ladder with the netlist's capacitor ratios, and the
-transistor points at 1 kHz and 8 kHz at each corner. The tt and ss_cold
-points carry the spurious resets of failure note 18.
+The drawn lpf_int5 is signed off on its own by `signoff run
+signoff/lpf_int5.toml` (DRC in both decks, LVS and its gain row on the
+extraction), and every filter run of the sign-off configuration now
+simulates its extraction. The response below was drawn by `doc/plots.py`
+from the previous revision's run, whose tt and ss_cold points carried the
+spurious resets of failure note 18, and has not been redrawn.
 
 ![Response](doc/response.png)
+
+![lpf_int5 layout](doc/lpf_int5.png)
 
 ## 4. Use
 
