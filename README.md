@@ -109,13 +109,15 @@ spurious resets of failure note 18, and has not been redrawn.
 
 ## 4. Use
 
-The project needs ngspice, Python 3 with numpy, scipy and pytest, the SKY130
-kit under `$PDK_ROOT`, and the sign-off command `signoff`. Only a run whose
+The project needs ngspice, Python 3 with numpy, scipy and pytest, KLayout's
+Python module (klayout), Magic and Netgen for the sign-off of the drawn
+integrator, the SKY130 kit under `$PDK_ROOT`, and the sign-off command
+`signoff`. Only a run whose
 last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is listed in `signoff/pending`.
 
-The main job simulates the filter at the typical corner and prints its
-results:
+The main job simulates the full-scale sine through the filter at the
+typical corner (about 15 CPU minutes) and prints its results:
 
     make filter
 
