@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lpf import bench, ladder, netlist, spectrum
+from lpf import bench, ladder, spectrum
 
 KNOWN   = 5e-3               # V, in series with int1's OTA input
 LENGTH  = 0.5e-3
@@ -62,7 +62,7 @@ def run(folder, state, assert_periods, int1):
 def main():
     folder = bench.run_folder()
     int1 = test_copy(folder)
-    coefficients = netlist.coefficients(netlist.read([os.environ["SIGNOFF_NETLIST"]]))
+    coefficients = bench.netlist_coefficients(folder)
     expected = ladder.offset_gain(coefficients, 1) * KNOWN
     vdd = float(os.environ["SIGNOFF_VDD"])
 

@@ -91,9 +91,14 @@ def clock_faults(times, reset, cha, chb, chop_off=None):
 
 
 def netlist_coefficients(folder):
-    """Branch coefficients of the arrays in the decks that this run simulated."""
+    """Branch coefficients of the arrays in the decks that this run simulated.
+    An array that a drawn integrator's extraction replaced is read from its
+    schematic, which LVS holds equal to the drawing."""
     paths = sorted(Path(folder).glob("*.sp")) + sorted(Path(folder).glob("*.spice"))
     text = "\n".join(path.read_text(errors="replace") for path in paths)
+    for integrator in range(1, 6):
+        if f".subckt lpf_caps{integrator} " not in text:
+            text += "\n" + Path(f"cells/lpf_caps{integrator}.spice").read_text()
     return netlist.coefficients(netlist.read_arrays(text))
 
 

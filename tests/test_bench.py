@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # test_bench.py   Reading bench results and capacitor arrays
 # ---------------------------------------------------------------------------
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -180,3 +182,14 @@ def test_truncated_raw_file_fails(tmp_path):
 def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(bench.BenchError, match="was not written"):
         bench.read_raw(tmp_path / "none.raw")
+
+
+# ---------------------------------------------------------------------------
+# Coefficients of a run with a drawn integrator
+# ---------------------------------------------------------------------------
+def test_extracted_array_comes_from_its_schematic(tmp_path):
+    # the run's netlist lacks lpf_caps5, as it does when lpf_int5 is extracted
+    text = "\n".join(Path(f"cells/lpf_caps{k}.spice").read_text() for k in range(1, 5))
+    (tmp_path / "cells.spice").write_text(text)
+    whole = netlist.coefficients(netlist.read([f"cells/lpf_caps{k}.spice" for k in range(1, 6)]))
+    assert bench.netlist_coefficients(tmp_path) == whole
