@@ -38,6 +38,18 @@ def high_intervals(times, values, threshold):
     return list(zip(starts, ends))
 
 
+def record_times(times):
+    try:
+        times = np.asarray(times, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"times are not numeric: {error}") from None
+    if times.ndim != 1 or times.size < 2:
+        raise ValueError("the record needs at least two time points")
+    if not np.all(np.isfinite(times)) or not np.all(np.diff(times) > 0):
+        raise ValueError("times are not finite and strictly increasing")
+    return times
+
+
 def checked(name, times, values):
     try:
         values = np.asarray(values, dtype=float)
@@ -55,14 +67,7 @@ def count_faults(times, reset, cha, chb, period, threshold, chop_off=None, toler
     high) that do not last one clock period within tolerance * period while
     chop_off is low. A state open at the end of the record counts only once it
     has outlasted the period."""
-    try:
-        times = np.asarray(times, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"times are not numeric: {error}") from None
-    if times.ndim != 1 or times.size < 2:
-        raise ValueError("the record needs at least two time points")
-    if not np.all(np.isfinite(times)) or not np.all(np.diff(times) > 0):
-        raise ValueError("times are not finite and strictly increasing")
+    times = record_times(times)
     if not period > 0 or not 0 < tolerance < 0.5:
         raise ValueError(f"period ({period}) must be positive and tolerance ({tolerance}) between 0 and 0.5")
     reset = checked("reset", times, reset)

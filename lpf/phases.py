@@ -3,19 +3,7 @@
 # ---------------------------------------------------------------------------
 import numpy as np
 
-from lpf.clocks import checked, crossings, high_intervals
-
-
-def record_times(times):
-    try:
-        times = np.asarray(times, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"times are not numeric: {error}") from None
-    if times.ndim != 1 or times.size < 2:
-        raise ValueError("the record needs at least two time points")
-    if not np.all(np.isfinite(times)) or not np.all(np.diff(times) > 0):
-        raise ValueError("times are not finite and strictly increasing")
-    return times
+from lpf.clocks import checked, crossings, high_intervals, record_times
 
 
 def following(instants, after, limit):
