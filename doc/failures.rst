@@ -301,3 +301,16 @@ such coupling injects a bottom plate's swing into the other side's summing
 node and acts as a branch capacitor of its own. The top-plate and
 summing-node spines and tracks are now grouped behind a vss spine or track,
 and the error is 0.13 % to 0.19 % over the three corners.
+
+26. Extracted lpf_int5 holds its outputs below vcmo (open)
+==========================================================
+
+With the drawn lpf_int5 extracted in the filter, the reset bench read 25.2,
+28.7 and 24.4 mV in reset at tt, ss_cold and ff_hot, where the schematic read
+2.9 to 3.7 mV. The samples show int1 to int4 within 2.5 mV of vcmo and
+int5's outputs 29 mV to 30 mV below it, in reset and after release alike
+(``make crossings``, ss_low_cold). The differential gain is unaffected
+(twotone at tt -0.024 dB at 1 kHz, and the int5 row met on the extraction),
+so the fault is in the common-mode path of the drawing, most likely charge
+coupled onto cmc or the CMFB's switched plates by the extracted wiring. It
+has not been analysed yet, and reset_cm is listed as pending.

@@ -92,14 +92,16 @@ model and the control logic are not built.
 | clock generator current (uA) | 10 or less | 3.6 | 3.3 | 3.9 | met |
 | switch resistance, 0.4 V to 1.3 V (kOhm) | 3 or less | 1.37 | 2.71 | 0.97 | met |
 | clock_faults, every whole-filter run and the 320-period clock bench | 0 | 0 | 0 | 0 | met |
-| reset_cm (mV) | 10 or less | 2.9 | 3.0 | 3.7 | met |
-| release_cm (mV) | 1 or less | 1.26 | 2.13 | 2.16 | open |
+| reset_cm (mV) | 10 or less | 2.9 | 3.0 | 3.7 | met on the schematic, open with the drawn lpf_int5 (25.2, 28.7, 24.4) |
+| release_cm (mV) | 1 or less | 1.26 | 2.13 | 2.16 | open (26.1, 29.7, 25.6 with the drawn lpf_int5) |
 | chop_test, un-chopped offset over expected | 0.9 to 1.1 | 1.0005 (14.191 mV in state A, 14.193 mV in state B) | | | met |
 
 The drawn lpf_int5 is signed off on its own by `signoff run
 signoff/lpf_int5.toml` (DRC in both decks, LVS and its gain row on the
 extraction), and every filter run of the sign-off configuration now
-simulates its extraction. The response below was drawn by `doc/plots.py`
+simulates its extraction. With it, twotone at tt read -0.024 dB at 1 kHz and
+41.17 dB at 8 kHz with no clock fault, but the reset bench found the
+extracted integrator's outputs 25 mV to 30 mV below vcmo (failure note 26). The response below was drawn by `doc/plots.py`
 from the previous revision's run, whose tt and ss_cold points carried the
 spurious resets of failure note 18, and has not been redrawn.
 
