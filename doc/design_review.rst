@@ -39,7 +39,8 @@ runs are design-review make targets outside it.
      - major
      - A third chopper between each load and its cascode.
      - ``make review-r2`` (2 mV in series with one int1 load gate, no other
-       mismatch) with the rebuilt clock generator is recorded in section 3.
+       mismatch) with the rebuilt clock generator at tt: the output mean
+       moved 0.0001 mV (limit 0.1 mV), met.
        Offset row over 6 mismatch samples in ``signoff run``: 0.041 mV to
        0.245 mV, met, clock_faults 0 in every sample.
    * - R3
@@ -154,8 +155,10 @@ runs are design-review make targets outside it.
        run's cost.
      - major
      - The pair drawn as 2 x 8 fingers of W 63, the rest ABBA.
-     - The extraction holds 112 MOS against 63 schematic instances. The
-       rate of a whole filter run with the extraction is not timed yet.
+     - The extraction holds 112 MOS against 63 schematic instances. One
+       twotone run at tt with the extraction took 13.5 CPU minutes for
+       2.07 ms, with other runs sharing the machine. The 0.2 ms timing run
+       was not made.
    * - C2
      - chop_off sampled separately by lpf_clkgen and lpf_ctrl.
      - major
@@ -268,3 +271,56 @@ for the previous one, so the goal of 1.5 times is not met. It adds 60 % time
 points, 1.6 times the Newton iterations a point and 45 % devices. The extra
 points lie in the 5 ns to 50 ns after each clock edge, where each of its
 edges is a smooth curve through several gates instead of a linear ramp.
+
+3. Crossings
+============
+
+``make crossings`` ran every block's shortest bench once at the crossings
+of the ranges, with the drawn lpf_int5 extracted in the reset bench. The
+table below gives the figures that moved against the three sign-off corners.
+Every other row of those benches was met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - gain_swing, dB
+     - loop_pm, deg
+     - gap, ns
+     - reset_cm, mV
+     - noise, uVrms
+   * - ss devices, 1.7 V, 0 C
+     - 66.7
+     - 70.6
+     - 25.4 to 33.1
+     - 29.3
+     - 28.1
+   * - ff devices, 1.7 V, 70 C
+     - 56.3 (missed)
+     - 70.8
+     - 25.2 to 29.4
+     - 25.7
+     - 31.4
+   * - ss devices, res and cap low
+     - 66.1
+     - 68.3
+     - 19.9 to 26.1
+     - 29.9
+     - 29.8
+   * - ff devices, res and cap high
+     - 64.2
+     - 72.1
+     - 29.9 to 36.1
+     - 25.1
+     - 29.8
+
+The gain_swing miss at ff and 1.7 V is listed as crossing_gain_swing, and
+the reset_cm misses come from the extracted lpf_int5 (failure note 26). The
+clock bench ran 320 periods at each crossing with no clock fault.
+
+4. Runs not made
+================
+
+The 30-sample offset run (``make offset-mc``), the full-scale run at
+ss_cold of R4 and the 0.2 ms timing of the filter with the extraction were
+not run in this revision.
