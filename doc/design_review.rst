@@ -33,7 +33,9 @@ runs are design-review make targets outside it.
        (-68.3 dBc without), and a 0.1 % third harmonic with 5 % ringing at the
        slowest pole reads -60.000 dBc. ``make filter`` at tt read -76.1 dBc
        (-69.1 dBc without the modes), floor -300.8 dBc. The 90 degree run
-       (``make review-r1``) is recorded in section 3.
+       (``make review-r1``) was started once but ran at the lowest priority
+       beside other runs and reached the 30 minute limit, so R1 is not
+       completed.
    * - R2
      - Unchopped PMOS loads give 2.7 mV of output offset, sigma.
      - major
@@ -322,5 +324,5 @@ clock bench ran 320 periods at each crossing with no clock fault.
 ================
 
 The 30-sample offset run (``make offset-mc``), the full-scale run at
-ss_cold of R4 and the 0.2 ms timing of the filter with the extraction were
-not run in this revision.
+ss_cold of R4, the 90 degree run of R1 to its end and the 0.2 ms timing of
+the filter with the extraction were not run in this revision.
