@@ -101,7 +101,12 @@ signoff/lpf_int5.toml` (DRC in both decks, LVS and its gain row on the
 extraction), and every filter run of the sign-off configuration now
 simulates its extraction. With it, twotone at tt read -0.024 dB at 1 kHz and
 41.17 dB at 8 kHz with no clock fault, but the reset bench found the
-extracted integrator's outputs 25 mV to 30 mV below vcmo (failure note 26). The response below was drawn by `doc/plots.py`
+extracted integrator's outputs 25 mV to 30 mV below vcmo (failure note 26). The
+continuous-integration run of this revision, with the extraction in every
+filter run, read thd -75.7 dBc, power 0.461 mW and full-scale gain
+-0.024 dB at tt, gain_1k -0.024, -0.032 and -0.017 dB and 41.17, 41.16 and
+41.17 dB at 8 kHz at tt, ss_cold and ff_hot, an offset of 0.450 mV worst of
+6 samples, chop_test 1.0051, and clock_faults 0 in every run. The response below was drawn by `doc/plots.py`
 from the previous revision's run, whose tt and ss_cold points carried the
 spurious resets of failure note 18, and has not been redrawn.
 
