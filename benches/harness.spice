@@ -8,8 +8,8 @@
 
 * Integrate with gear, because the trapezoidal rule flips bistable latches
 * of lpf_clkgen within one time step while their inputs hold. A relative
-* tolerance of 5e-4 keeps the ladder's samples within 0.05 mV rms of a run
-* at 1e-4; 1e-3 leaves 0.9 mV.
+* tolerance of 5e-4 keeps the ladder's samples within 0.04 mV rms of a run
+* at 1e-4 (make review-tolerance).
 .options method=gear reltol=5e-4 klu
 
 .param period  = 7.8125u

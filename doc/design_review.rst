@@ -31,20 +31,21 @@ runs are design-review make targets outside it.
        is not counted as distortion.
      - Unit tests: the ideal ladder's output reads -302.6 dBc with its modes
        (-68.3 dBc without), and a 0.1 % third harmonic with 5 % ringing at the
-       slowest pole reads -60.000 dBc. ``make filter`` at tt read -76.1 dBc
-       (-69.1 dBc without the modes), floor -300.8 dBc. The 90 degree run
-       (``make review-r1``) was started once but ran at the lowest priority
-       beside other runs and reached the 30 minute limit, so R1 is not
-       completed.
+       slowest pole reads -60.000 dBc. With the redrawn lpf_int5 extracted,
+       ``make filter`` at tt read -76.45 dBc (-69.2 dBc without the modes,
+       floor -300.8 dBc) and the 90 degree run (``make review-r1``)
+       -76.38 dBc (-57.5 dBc without the modes), with gain_fs -0.023 dB and
+       clock_faults 0 in both. The start phase moved THD by 0.07 dB, met.
    * - R2
      - Unchopped PMOS loads give 2.7 mV of output offset, sigma.
      - major
      - A third chopper between each load and its cascode.
      - ``make review-r2`` (2 mV in series with one int1 load gate, no other
-       mismatch) with the rebuilt clock generator at tt: the output mean
-       moved 0.0001 mV (limit 0.1 mV), met.
-       Offset row over 6 mismatch samples in ``signoff run``: 0.041 mV to
-       0.245 mV, met, clock_faults 0 in every sample.
+       mismatch) with the extracted lpf_int5 at tt: the output mean moved
+       0.0001 mV (limit 0.1 mV), met, with clock_faults 0 in both runs.
+       Offset row over samples 1 to 6 of the 30-sample run: 0.122 mV to
+       0.312 mV, met, clock_faults 0 in every sample. The 30-sample run is
+       in section 4.
    * - R3
      - Outputs shorted in reset with the CMFB clamped leave the common mode
        undefined.
@@ -53,10 +54,12 @@ runs are design-review make targets outside it.
        to each other while the running CMFB holds their common mode. The
        CMFB refreshes against vcmc from a replica of the OTA's half circuit
        (L3), and the reference string carries 40 uA.
-     - reset bench in ``signoff run``, rows reset_cm and release_cm at every
-       corner: 2.9, 3.0 and 3.7 mV in reset (met) and 1.26, 2.13 and
-       2.16 mV after release at tt, ss_cold and ff_hot (missed, listed with
-       three attempts in failure note 21).
+     - reset bench, rows reset_cm and release_cm at every corner, with the
+       redrawn lpf_int5 extracted (``make bench BENCH=reset`` at each
+       corner): 2.94, 3.04 and 3.70 mV in reset (met) and 1.43, 2.19 and
+       2.15 mV after release at tt, ss_cold and ff_hot (missed, listed with
+       three attempts in failure note 21). The first drawing read 24 mV to
+       30 mV in reset (failure note 26).
    * - R4
      - At ss_cold the stack has no headroom for 0.25 V per device.
      - major
@@ -64,8 +67,9 @@ runs are design-review make targets outside it.
      - ota_dc bench in ``signoff run`` at every corner, rows gain_swing
        (60 dB at 0.37 V per side) and saturation: 66.0, 67.1 and 63.6 dB,
        margins 134, 135 and 125 mV at tt, ss_cold and ff_hot, met. The
-       full-scale run at ss_cold (second half of ``make review-r4``) was
-       not run.
+       full-scale run at ss_cold (second half of ``make review-r4``) with
+       the extracted lpf_int5 read thd -61.5 dBc (-62.5 dBc without the
+       modes), gain_fs -0.025 dB, power 0.345 mW and clock_faults 0.
    * - R5
      - The CPU budget left out fault reruns and rested on reltol 1e-3.
      - major
@@ -78,10 +82,12 @@ runs are design-review make targets outside it.
      - minor
      - Settling budgeted at 45 % duty with the downstream capacitors.
      - settling row (loop.tau_us at most 0.35 us) in ``signoff run``:
-       0.267, 0.320 and 0.211 us, met. ``make review-r6`` with the rebuilt
-       clock generator read 104.4 mV between the normal and the slow run at
-       ss_cold (I2 peak 0.72 V). A difference this large is no settling
-       error, and its cause was not analysed, so R6 stays open.
+       0.267, 0.320 and 0.211 us, met. ``make review-r6`` drives a
+       full-scale sine at 3.75 kHz, where I2 peaks, and compares I2's samples
+       with a run whose phases and tone are ten times slower. It read
+       1.58 mV at tt and 129.2 mV at ss_cold (I2 peak 0.60 V), clock_faults
+       0. At ss_cold the OTAs slew on their 2.8 uA cascode branch current
+       (failure note 28), so R6 is open and listed as review_r6_settling.
    * - R7
      - The hold network can leave 18 degrees of phase margin.
      - minor
@@ -121,11 +127,12 @@ runs are design-review make targets outside it.
      - major
      - A whole-filter bench with a known 5 mV offset at int1's OTA input,
        chop_off asserted once in chopper state A and once in state B.
-     - chopoff bench in ``signoff run`` at tt, rows chop_test and
-       chop_test_state: 14.191 mV asserted in state A and 14.193 mV in
-       state B against 14.185 mV expected (ratio 1.0005), chopper held in
-       state A in both, met. The misses of the previous revision came from
-       the clock faults of failure note 22.
+     - chopoff bench at tt with the extracted lpf_int5 (``make bench
+       BENCH=chopoff CORNER=tt``), rows chop_test and chop_test_state:
+       14.161 mV asserted in state A and in state B against 14.185 mV
+       expected (ratio 0.998), chopper held in state A in both, met. The
+       misses of an earlier revision came from the clock faults of failure
+       note 22.
    * - L1
      - ngspice's trapezoidal rule, and gear after a long step, let latches
        of lpf_clkgen flip inside one step at a clock edge (one-period resets,
@@ -137,15 +144,19 @@ runs are design-review make targets outside it.
        whole-filter bench.
      - Rows clock_faults_* in ``signoff run``: 0 in fullscale, twotone (three
        corners), offset (six samples), reset (three corners), chopoff, and
-       the 320-period clock bench at three corners.
+       the 320-period clock bench at three corners. The review runs count
+       them too: 0 in R1, R2, R4, R5, R6, the 30 offset samples and the
+       reset bench at the four crossings.
    * - L2
      - The clock generator tripled the filter's CPU cost, and fullscale left
        continuous integration.
      - major
      - Smaller generator (157 MOS against 211), KLU, fullscale back in
        ``signoff run``.
-     - ``make review-r5``, section 2: 3.8 times the ideal-clock run against
-       the goal of 1.5, missed. The full-scale run takes about 15 minutes.
+     - ``make review-r5``, section 2: 3.1 times the ideal-clock run with the
+       extracted lpf_int5 (3.2 times with its schematic), against the goal
+       of 1.5, missed. The full-scale run takes about 23 minutes with
+       the extraction on a loaded machine.
    * - L3
      - The CMFB referred to vbn carried the fold sinks' imbalance to the
        outputs.
@@ -156,11 +167,13 @@ runs are design-review make targets outside it.
      - An extraction lists every drawn finger, which raises every filter
        run's cost.
      - major
-     - The pair drawn as 2 x 8 fingers of W 63, the rest ABBA.
-     - The extraction holds 112 MOS against 63 schematic instances. One
-       twotone run at tt with the extraction took 13.5 CPU minutes for
-       2.07 ms, with other runs sharing the machine. The 0.2 ms timing run
-       was not made.
+     - The pair drawn as 2 x 8 fingers of W 63. The current sources keep
+       the schematic's unit W (failure note 26).
+     - The extraction holds 115 MOS against 63 schematic instances. 0.2 ms
+       of the full-scale sine at tt with the extraction (``make review-r5``,
+       section 2) took 350 s of CPU a millisecond, against 280 s
+       with the schematic in a run beside it, so Magic's netlist serves and
+       the project's own extraction was not needed.
    * - C2
      - chop_off sampled separately by lpf_clkgen and lpf_ctrl.
      - major
@@ -274,13 +287,61 @@ points, 1.6 times the Newton iterations a point and 45 % devices. The extra
 points lie in the 5 ns to 50 ns after each clock edge, where each of its
 edges is a smooth curve through several gates instead of a linear ramp.
 
+After lpf_int5 was drawn, ``make review-r5`` was run again with its
+extraction in both decks, beside the same pair of runs with its schematic
+(``signoff sim --schematic``). The four runs shared the machine with four
+other runs, so the times are higher than above and compare only with each
+other. The table below gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lpf_int5
+     - Clocks
+     - CPU per ms
+     - Time points
+     - Newton iterations
+     - Clock faults
+   * - schematic
+     - ideal pulse sources
+     - 87.0 s
+     - 5828
+     - 21415
+     - 0
+   * - schematic
+     - lpf_clkgen
+     - 280.4 s
+     - 9226
+     - 52516
+     - 0
+   * - extraction
+     - ideal pulse sources
+     - 111.6 s
+     - 5972
+     - 21690
+     - 0
+   * - extraction
+     - lpf_clkgen
+     - 350.2 s
+     - 9254
+     - 52433
+     - 0
+
+The extraction (115 MOS and 493 devices in all, against 63 schematic
+instances) costs 1.25 times the schematic with lpf_clkgen, which CI
+carries, so Magic's netlist is simulated as it stands and no merged
+extraction of the project's own is used.
+
 3. Crossings
 ============
 
 ``make crossings`` ran every block's shortest bench once at the crossings
 of the ranges, with the drawn lpf_int5 extracted in the reset bench. The
-table below gives the figures that moved against the three sign-off corners.
-Every other row of those benches was met.
+reset bench was run again at the four crossings after lpf_int5 was redrawn
+(failure note 26), and its column holds those figures. The table below
+gives the figures that moved against the three sign-off corners. Every
+other row of those benches was met, except release_cm (1.53 mV to 2.68 mV,
+as at the sign-off corners).
 
 .. list-table::
    :header-rows: 1
@@ -295,37 +356,53 @@ Every other row of those benches was met.
      - 66.7
      - 70.6
      - 25.4 to 33.1
-     - 29.3
+     - 3.30
      - 28.1
    * - ff devices, 1.7 V, 70 C
      - 56.3 (missed)
      - 70.8
      - 25.2 to 29.4
-     - 25.7
+     - 3.38
      - 31.4
    * - ss devices, res and cap low
      - 66.1
      - 68.3
      - 19.9 to 26.1
-     - 29.9
+     - 3.02
      - 29.8
    * - ff devices, res and cap high
      - 64.2
      - 72.1
      - 29.9 to 36.1
-     - 25.1
+     - 3.87
      - 29.8
 
-The gain_swing miss at ff and 1.7 V is listed as crossing_gain_swing, and
-the reset_cm misses come from the extracted lpf_int5 (failure note 26). The
-clock bench ran 320 periods at each crossing with no clock fault.
+The gain_swing miss at ff and 1.7 V is listed as crossing_gain_swing, with
+three level shifts tried in failure note 27. The clock bench ran 320
+periods at each crossing with no clock fault, and so did the reset bench.
 
-4. Runs not made
-================
+4. Offset over mismatch
+=======================
 
-The 30-sample offset run (``make offset-mc``), the full-scale run at
-ss_cold of R4, the 90 degree run of R1 to its end and the 0.2 ms timing of
-the filter with the extraction were not run in this revision.
+The offset bench ran at tt over the 30 fixed-seed mismatch samples of
+``make offset-mc``, with the extracted lpf_int5, six at a time on 8 cores
+beside two other runs. The table below gives
+the signed offsets' statistics from ``review/offset_stats.py``. Every sample
+had clock_faults 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Samples
+     - Mean
+     - Sigma
+     - Worst magnitude
+     - Limit
+   * - 30
+     - -0.016 mV
+     - 0.284 mV
+     - 0.735 mV
+     - 2 mV
 
 5. Continuous integration time
 ==============================

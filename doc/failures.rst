@@ -302,15 +302,101 @@ node and acts as a branch capacitor of its own. The top-plate and
 summing-node spines and tracks are now grouped behind a vss spine or track,
 and the error is 0.13 % to 0.19 % over the three corners.
 
-26. Extracted lpf_int5 holds its outputs below vcmo (open)
-==========================================================
+26. Extracted lpf_int5 held its outputs below vcmo
+==================================================
 
 With the drawn lpf_int5 extracted in the filter, the reset bench read 25.2,
 28.7 and 24.4 mV in reset at tt, ss_cold and ff_hot, where the schematic read
-2.9 to 3.7 mV. The samples show int1 to int4 within 2.5 mV of vcmo and
-int5's outputs 29 mV to 30 mV below it, in reset and after release alike
-(``make crossings``, ss_low_cold). The differential gain is unaffected
-(twotone at tt -0.024 dB at 1 kHz, and the int5 row met on the extraction),
-so the fault is in the common-mode path of the drawing, most likely charge
-coupled onto cmc or the CMFB's switched plates by the extracted wiring. It
-has not been analysed yet, and reset_cm is listed as pending.
+2.9 to 3.7 mV. The samples showed int1 to int4 within 2.5 mV of vcmo and
+int5's outputs 29 mV to 30 mV below it, in reset and after release alike.
+
+The cause was the drawing's finger widths. The sinks were drawn as fingers
+of W 4.5 (schematic W 3), the tail as W 18.75 (W 5), and the loads and
+cascodes as W 2.5 (W 5). Those widths fall in other bins of the kit's
+models, and a side-by-side operating point at tt gave 8 % more current in
+the drawn sinks and 9 % more in the drawn loads than in the schematic's
+units, which lpf_bias's replica copies. The CMFB then had to hold cmc
+about 30 mV below vcmc. Three runs of the int5 bench's circuit at tt,
+reading the output common mode 160 periods after release, separated the
+causes. The extraction read -25.0 mV, the extraction with every wiring
+capacitance removed -21.4 mV, and the schematic with the drawn finger
+widths -21.5 mV, against +3.6 mV for the schematic.
+
+Every finger of the tail, sinks, loads and cascodes is now drawn at the
+schematic's unit W. The extraction then read +2.9 mV in the same run, and
+the reset bench read 2.94, 3.04 and 3.70 mV in reset at tt, ss_cold and
+ff_hot (met).
+
+27. Gain at full swing with ff devices at 1.7 V and 70 C (open)
+===============================================================
+
+``make crossings`` read gain_swing 56.3 dB with ff devices at 1.7 V and
+70 C, against 60 dB. At 0.37 V per side the p cascode on the high output
+keeps 5.8 mV above its saturation voltage, while its load keeps 115 mV and
+the n cascode 68 mV. At ff_hot (1.9 V) the same cascode keeps 77 mV and the
+row reads 63.3 dB. Three shorter level-shift resistors in lpf_bias were
+tried in copies of the crossing's ota_dc run (diagnosis only, lpf_bias is
+unchanged). The table below gives their gain at the crossing, and every
+sign-off corner stayed at 63.4 dB or more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shift resistors, p and n
+     - gain_swing, dB
+     - Load margin, mV
+     - p cascode margin, mV
+     - n cascode margin, mV
+   * - 580 um and 580 um (as built)
+     - 56.3
+     - 115
+     - 6
+     - 68
+   * - 500 um and 580 um
+     - 56.7
+     - 84
+     - 42
+     - 68
+   * - 460 um and 540 um
+     - 58.6
+     - 68
+     - 60
+     - 88
+   * - 440 um and 520 um
+     - 59.3
+     - 60
+     - 69
+     - 98
+
+With the margins balanced the gain still falls short, so the stack has too
+little headroom at that crossing for 60 dB with these devices. It needs
+cascodes or loads with a lower saturation voltage, which changes every
+integrator. The case stays listed as crossing_gain_swing.
+
+28. Integrators slew at ss_cold (open)
+======================================
+
+``make review-r6`` compared I2's samples at 45 % duty with a run whose
+phases are ten times longer. Its first form stepped the input by 0.525 V
+per side, 1.5 times full scale, and read 104.4 mV at ss_cold. It now drives
+a full-scale sine at 3.75 kHz, where I2 peaks, and the slow run's tone is
+scaled with its clock, so both runs take the same input samples. At ss_cold
+it read 129.2 mV (I2 peak 0.60 V). The slow run stays within 5 mV of the
+ideal ladder fed the same samples, and the normal run within 1.3 mV for
+the first 24 periods, then departs from it by up to 133 mV as the signal
+grows. At tt
+the same run read 1.58 mV.
+
+The record shows why. After each transfer edge int2's outputs ramp
+linearly for about half the period at ss_cold, so the OTA slews. A folded
+cascode can drive each output with no more than its cascode branch current
+in one direction, and that current is 3.6 uA at tt and 2.8 uA at ss_cold
+(operating point of the ota_dc bench), against a 32 uA tail. Each phase
+starts with a step of the output from the charge of the downstream
+sampling capacitors, whose bottom plates return to vcmo, so the step grows
+with the signal. The full-scale run at ss_cold of R4 (thd -61.5 dBc against
+-76.5 dBc at tt) shows the same weakness at 1 kHz.
+
+The fix is a larger cascode branch current, within the 0.65 mW of the power
+row (0.467 mW at tt now), with lpf_bias's replica and the drawn lpf_int5
+following the new units. It is not made in this revision.

@@ -24,12 +24,12 @@ Vsource_p  source_p  0  {{common}}
 Vsource_n  source_n  0  {{common}}
 Vchop      chop_pad  0  0
 
-.options interp
+.save v(outp) v(outn) v(xfilter.reset) v(xfilter.cha) v(xfilter.chb)
 .tran {{period/16}} {{release+1m}}
 
 .control
 run
-wrdata {name}.dat v(outp) v(outn)
+wrdata {name}.dat v(outp) v(outn) v(xfilter.reset) v(xfilter.cha) v(xfilter.chb)
 .endc
 .end
 """
@@ -59,15 +59,17 @@ def run(folder, name, shift):
                                 ota=ota, int1=int1, includes="\n".join(f".include {Path(c).resolve()}" for c in CELLS),
                                 root=Path.cwd()))
     bench.ngspice(deck)
-    times, columns = bench.read_wrdata(folder / f"{name}.dat", 2)
+    times, columns = bench.read_wrdata(folder / f"{name}.dat", 5)
+    faults = bench.clock_faults(times, *columns[:, 2:5].T)
     keep = times >= bench.RELEASE
-    return offset.window_mean(times[keep], columns[keep, 0] - columns[keep, 1], 2 * bench.PERIOD)
+    return offset.window_mean(times[keep], columns[keep, 0] - columns[keep, 1], 2 * bench.PERIOD), faults
 
 
 def main():
     folder = bench.run_folder()
-    plain = run(folder, "plain", 0.0)
-    shifted = run(folder, "shifted", SHIFT)
+    plain, plain_faults = run(folder, "plain", 0.0)
+    shifted, shifted_faults = run(folder, "shifted", SHIFT)
+    print(f"clock_faults = {plain_faults + shifted_faults}")
     print(f"offset_plain_mv = {plain * 1e3:.4f}")
     print(f"offset_shifted_mv = {shifted * 1e3:.4f}")
     print(f"load_shift_move_mv = {abs(shifted - plain) * 1e3:.4f}")

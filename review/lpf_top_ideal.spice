@@ -21,7 +21,7 @@
 * ---------------------------------------------------------------------------
 * Bias and ideal clocks
 * ---------------------------------------------------------------------------
-Xbias   vbp vbpc vbn vbnc vcmc vcmi vcmo vdd vss lpf_bias
+Xbias   vbp vbpc vbn vbnc vcmc vcmc vcmi vcmo vdd vss lpf_bias
 * Ideal pulse sources in place of lpf_clkgen, for the rate comparison only.
 * Each edge sits at its delay after the clk crossing, as the clock bench
 * measured it at tt, with 3 ns linear ramps.

@@ -6,7 +6,6 @@
 .include ../cells/lpf_int2.spice
 .include ../cells/lpf_int3.spice
 .include ../cells/lpf_int4.spice
-.include ../cells/lpf_int5.spice
 .include ../cells/lpf_top.spice
 .include ../benches/harness.spice
 .param release = {8.5*period}

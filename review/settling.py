@@ -7,14 +7,17 @@ from pathlib import Path
 
 import numpy as np
 
-from lpf import bench
+from lpf import bench, clocks, ladder
 
-PERIODS = 40
-RESET   = 30.5               # periods before release, a rising edge
-STEP    = 0.525              # V per side, differential step at release
+PERIODS   = 80
+RESET     = 30.5             # periods before release, a rising edge
+AMPLITUDE = 0.35             # V per side, full scale
 
-# Reset lasts 30 periods so that every CMFB has settled before the step.
-DECK = """* settling: input step, period {period}, duty 0.45
+# Drive a full-scale sine at the frequency where I2 peaks, so that I2 reaches
+# 0.35 V per side. The slow run scales the tone with the clock, so both runs
+# take the same input samples. Reset lasts 30 periods so that every CMFB has
+# settled before release.
+DECK = """* settling: full-scale sine at I2's peak, period {period}, duty 0.45
 .include {header}
 .include {netlist}
 {includes}
@@ -23,37 +26,46 @@ DECK = """* settling: input step, period {period}, duty 0.45
 .param duty    = 0.45
 .param release = {{{reset}*period}}
 
-Vsource_p  source_p  0  PWL(0 {{common}} {{release}} {{common}} {{release+5n}} {{common+{step}}})
-Vsource_n  source_n  0  PWL(0 {{common}} {{release}} {{common}} {{release+5n}} {{common-{step}}})
+Vsource_p  source_p  0  SIN({{common}} {amplitude}  {tone} {{release}})
+Vsource_n  source_n  0  SIN({{common}} -{amplitude} {tone} {{release}})
 Vchop      chop_pad  0  0
 
-.options interp
+.save v(xfilter.i2p) v(xfilter.i2n) v(xfilter.reset) v(xfilter.cha) v(xfilter.chb)
 .tran {{period/16}} {{release+{periods}*period}}
 
 .control
 run
-wrdata {name}.dat v(xfilter.i2p) v(xfilter.i2n)
+wrdata {name}.dat v(xfilter.i2p) v(xfilter.i2n) v(xfilter.reset) v(xfilter.cha) v(xfilter.chb)
 .endc
 .end
 """
 CELLS = [f"cells/lpf_int{k}.spice" for k in range(1, 6)] + ["cells/lpf_top.spice"]
 
 
+def peak_frequency():
+    """Input frequency at which I2 of the scaled ladder peaks, at 128 kHz."""
+    frequencies = np.linspace(100.0, ladder.CLOCK / 4, 4000)
+    return frequencies[np.abs(ladder.response(ladder.scaled(), frequencies))[:, 1].argmax()]
+
+
 def run(folder, name, period):
     deck = folder / f"{name}.sp"
+    tone = peak_frequency() * bench.PERIOD / period
     deck.write_text(DECK.format(period=period, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                 includes="\n".join(f".include {Path(c).resolve()}" for c in CELLS), root=Path.cwd(),
-                                step=STEP, periods=PERIODS, name=name, reset=RESET))
+                                amplitude=AMPLITUDE, tone=tone, periods=PERIODS, name=name, reset=RESET))
     bench.ngspice(deck)
-    times, columns = bench.read_wrdata(folder / f"{name}.dat", 2)
-    samples = bench.ladder_samples(times, columns, PERIODS, release=RESET * period, period=period)
-    return samples[:, 0] - samples[:, 1]
+    times, columns = bench.read_wrdata(folder / f"{name}.dat", 5)
+    faults = clocks.count_faults(times, *columns[:, 2:5].T, period, bench.supply() / 2).total
+    samples = bench.ladder_samples(times, columns[:, 0:2], PERIODS, release=RESET * period, period=period)
+    return samples[:, 0] - samples[:, 1], faults
 
 
 def main():
     folder = bench.run_folder()
-    normal = run(folder, "normal", 7.8125e-6)
-    slow = run(folder, "slow", 78.125e-6)
+    normal, normal_faults = run(folder, "normal", bench.PERIOD)
+    slow, slow_faults = run(folder, "slow", 10 * bench.PERIOD)
+    print(f"clock_faults = {normal_faults + slow_faults}")
     print(f"i2_peak_v = {np.max(np.abs(normal)):.4f}")
     print(f"settle_error_mv = {np.max(np.abs(normal - slow)) * 1e3:.4f}")
     print(f"settle_error_ppm = {np.max(np.abs(normal - slow)) / np.max(np.abs(slow)) * 1e6:.1f}")

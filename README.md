@@ -59,25 +59,24 @@ The filter's ports are listed in the table below.
 
 ## 3. Results
 
-The figures below come from one whole sign-off run of this revision's
-circuits (`signoff run signoff/lpf.toml`), made before lpf_int5 was drawn,
-so they are taken on the schematic with junction areas and estimated wire
-loads. The full-scale figures come from `make filter` on the same netlist,
-because in the sign-off run the full-scale deck simulated its transient
-twice and reached its time limit (failure note 24, fixed since). Noise is
-an estimate from .noise of lpf_ota and the sampled-data budget. Rows marked
-open are listed in `signoff/pending` with their reasons, and rows of the
-model and the control logic are not built.
+The figures below come from this revision's circuits with the drawn lpf_int5
+extracted in every whole-filter run. The whole-filter rows were taken by
+`signoff sim` runs of the sign-off benches (`make bench` and `make filter`),
+one bench at a time at each corner. The block rows, which the redrawn
+lpf_int5 does not reach, come from the previous revision's sign-off run of
+the same blocks. Noise is an estimate from .noise of lpf_ota and the
+sampled-data budget. Rows marked open are listed in `signoff/pending` with
+their reasons, and rows of the model and the control logic are not built.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| gain_1k (dB) | -0.5 to 0.5 | -0.030 | -0.039 | -0.021 | met |
-| function, attenuation at 8 kHz (dB) | 35 or more | 41.18 | 41.17 | 41.18 | met |
-| thd (dBc) | -60 or less | -76.1 | | | met |
+| gain_1k (dB) | -0.5 to 0.5 | -0.024 | -0.032 | -0.016 | met |
+| function, attenuation at 8 kHz (dB) | 35 or more | 41.17 | 41.15 | 41.17 | met |
+| thd (dBc) | -60 or less | -76.5 | | | met |
 | power (mW) | 0.65 or less | 0.467 | | | met |
-| function_tt, full-scale gain (dB) | -0.5 to 0.5 | -0.029 | | | met |
+| function_tt, full-scale gain (dB) | -0.5 to 0.5 | -0.023 | | | met |
 | noise, estimate (uVrms) | 60 or less | 29.7 | 26.5 | 33.4 | met |
-| offset, worst of 6 samples (mV) | 2 or less | 0.245 | | | met |
+| offset, worst of 6 samples (mV) | 2 or less | 0.312 | | | met |
 | loop_pm (deg) | 60 or more | 69.8 | 72.6 | 68.4 | met |
 | cm_pm (deg) | 45 or more | 76.8 | 75.9 | 77.5 | met |
 | vcmc_pm, replica loop (deg) | 60 or more | 78.6 | 77.9 | 78.3 | met |
@@ -92,23 +91,20 @@ model and the control logic are not built.
 | clock generator current (uA) | 10 or less | 3.6 | 3.3 | 3.9 | met |
 | switch resistance, 0.4 V to 1.3 V (kOhm) | 3 or less | 1.37 | 2.71 | 0.97 | met |
 | clock_faults, every whole-filter run and the 320-period clock bench | 0 | 0 | 0 | 0 | met |
-| reset_cm (mV) | 10 or less | 2.9 | 3.0 | 3.7 | met on the schematic, open with the drawn lpf_int5 (25.2, 28.7, 24.4) |
-| release_cm (mV) | 1 or less | 1.26 | 2.13 | 2.16 | open (26.1, 29.7, 25.6 with the drawn lpf_int5) |
-| chop_test, un-chopped offset over expected | 0.9 to 1.1 | 1.0005 (14.191 mV in state A, 14.193 mV in state B) | | | met |
+| reset_cm (mV) | 10 or less | 2.94 | 3.04 | 3.70 | met |
+| release_cm (mV) | 1 or less | 1.43 | 2.19 | 2.15 | open |
+| chop_test, un-chopped offset over expected | 0.9 to 1.1 | 0.998 (14.161 mV in state A and in state B) | | | met |
+| lpf_int5 gain error (%) | -0.5 to 0.5 | 0.176 | 0.140 | 0.203 | met |
 
 The drawn lpf_int5 is signed off on its own by `signoff run
 signoff/lpf_int5.toml` (DRC in both decks, LVS and its gain row on the
-extraction), and every filter run of the sign-off configuration now
-simulates its extraction. With it, twotone at tt read -0.024 dB at 1 kHz and
-41.17 dB at 8 kHz with no clock fault, but the reset bench found the
-extracted integrator's outputs 25 mV to 30 mV below vcmo (failure note 26). The
-continuous-integration run of this revision, with the extraction in every
-filter run, read thd -75.7 dBc, power 0.461 mW and full-scale gain
--0.024 dB at tt, gain_1k -0.024, -0.032 and -0.017 dB and 41.17, 41.16 and
-41.17 dB at 8 kHz at tt, ss_cold and ff_hot, an offset of 0.450 mV worst of
-6 samples, chop_test 1.0051, and clock_faults 0 in every run. The response below was drawn by `doc/plots.py`
-from the previous revision's run, whose tt and ss_cold points carried the
-spurious resets of failure note 18, and has not been redrawn.
+extraction). Its first drawing held int5's outputs 25 mV to 30 mV below
+vcmo, because its current sources were drawn in other finger widths than
+the units that lpf_bias's replica copies (failure note 26). The review runs
+of `doc/design_review.rst` found two weaknesses that no sign-off row
+holds. The OTAs slew at ss_cold on their 2.8 uA cascode branch current
+(failure note 28), and at ss_cold the full-scale run read -61.5 dBc. The
+response below was drawn by `doc/plots.py` from the twotone runs above.
 
 ![Response](doc/response.png)
 
@@ -116,7 +112,7 @@ spurious resets of failure note 18, and has not been redrawn.
 
 ## 4. Use
 
-The project needs ngspice, Python 3 with numpy, scipy and pytest, KLayout's
+The project needs ngspice, Python 3 with numpy, scipy and pytest (matplotlib for `doc/plots.py`), KLayout's
 Python module (klayout), Magic and Netgen for the sign-off of the drawn
 integrator, the SKY130 kit under `$PDK_ROOT`, and the sign-off command
 `signoff`. Only a run whose
@@ -124,7 +120,8 @@ last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is listed in `signoff/pending`.
 
 The main job simulates the full-scale sine through the filter at the
-typical corner (about 15 CPU minutes) and prints its results:
+typical corner (about 25 minutes of one core with the extraction) and
+prints its results:
 
     make filter
 
