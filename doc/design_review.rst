@@ -407,6 +407,8 @@ had clock_faults 0.
 5. Continuous integration time
 ==============================
 
-The whole continuous-integration run of this revision on a clean clone took
-30.3 minutes on 8 cores, with the full-scale run and the drawn lpf_int5's
-extraction in every filter run.
+The whole continuous-integration run of this revision on a clean clone, with
+an empty HOME, took 28.6 minutes on 8 cores, with the full-scale run and the
+drawn lpf_int5's extraction in every filter run. It ended SIGNOFF OPEN on
+``signoff/lpf.toml`` and SIGNOFF PASS on ``signoff/lpf_int5.toml``, and its
+132 tests passed.

@@ -59,14 +59,14 @@ The filter's ports are listed in the table below.
 
 ## 3. Results
 
-The figures below come from this revision's circuits with the drawn lpf_int5
-extracted in every whole-filter run. The whole-filter rows were taken by
-`signoff sim` runs of the sign-off benches (`make bench` and `make filter`),
-one bench at a time at each corner. The block rows, which the redrawn
-lpf_int5 does not reach, come from the previous revision's sign-off run of
-the same blocks. Noise is an estimate from .noise of lpf_ota and the
-sampled-data budget. Rows marked open are listed in `signoff/pending` with
-their reasons, and rows of the model and the control logic are not built.
+The figures below come from the continuous-integration run of this
+revision's circuits on a clean clone (`signoff run signoff/lpf.toml` and
+`signoff run signoff/lpf_int5.toml`), with the drawn lpf_int5 extracted in
+every whole-filter run. The whole-filter benches, run one at a time with
+`signoff sim` before it, gave the same figures. Noise is an estimate from
+.noise of lpf_ota and the sampled-data budget. Rows marked open are listed
+in `signoff/pending` with their reasons, and rows of the model and the
+control logic are not built.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
@@ -76,7 +76,7 @@ their reasons, and rows of the model and the control logic are not built.
 | power (mW) | 0.65 or less | 0.467 | | | met |
 | function_tt, full-scale gain (dB) | -0.5 to 0.5 | -0.023 | | | met |
 | noise, estimate (uVrms) | 60 or less | 29.7 | 26.5 | 33.4 | met |
-| offset, worst of 6 samples (mV) | 2 or less | 0.312 | | | met |
+| offset, worst of 6 samples (mV) | 2 or less | 0.312 (30 samples in `doc/design_review.rst`: 0.735) | | | met |
 | loop_pm (deg) | 60 or more | 69.8 | 72.6 | 68.4 | met |
 | cm_pm (deg) | 45 or more | 76.8 | 75.9 | 77.5 | met |
 | vcmc_pm, replica loop (deg) | 60 or more | 78.6 | 77.9 | 78.3 | met |
