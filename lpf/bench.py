@@ -85,9 +85,9 @@ def supply():
     return float(vdd)
 
 
-def clock_faults(times, reset, cha, chb, chop_off=None):
+def clock_faults(times, reset, cha, chb, chop_off=None, period=PERIOD):
     """Clock faults of a whole-filter record, judged at half the corner's supply."""
-    return clocks.count_faults(times, reset, cha, chb, PERIOD, supply() / 2, chop_off=chop_off).total
+    return clocks.count_faults(times, reset, cha, chb, period, supply() / 2, chop_off=chop_off).total
 
 
 def netlist_coefficients(folder):

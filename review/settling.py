@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lpf import bench, clocks, ladder
+from lpf import bench, ladder
 
 PERIODS   = 80
 RESET     = 30.5             # periods before release, a rising edge
@@ -48,23 +48,23 @@ def peak_frequency():
     return frequencies[np.abs(ladder.response(ladder.scaled(), frequencies))[:, 1].argmax()]
 
 
-def run(folder, name, period):
+def run(folder, name, period, tone):
     deck = folder / f"{name}.sp"
-    tone = peak_frequency() * bench.PERIOD / period
     deck.write_text(DECK.format(period=period, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                 includes="\n".join(f".include {Path(c).resolve()}" for c in CELLS), root=Path.cwd(),
                                 amplitude=AMPLITUDE, tone=tone, periods=PERIODS, name=name, reset=RESET))
     bench.ngspice(deck)
     times, columns = bench.read_wrdata(folder / f"{name}.dat", 5)
-    faults = clocks.count_faults(times, *columns[:, 2:5].T, period, bench.supply() / 2).total
+    faults = bench.clock_faults(times, *columns[:, 2:5].T, period=period)
     samples = bench.ladder_samples(times, columns[:, 0:2], PERIODS, release=RESET * period, period=period)
     return samples[:, 0] - samples[:, 1], faults
 
 
 def main():
     folder = bench.run_folder()
-    normal, normal_faults = run(folder, "normal", bench.PERIOD)
-    slow, slow_faults = run(folder, "slow", 10 * bench.PERIOD)
+    tone = peak_frequency()
+    normal, normal_faults = run(folder, "normal", bench.PERIOD, tone)
+    slow, slow_faults = run(folder, "slow", 10 * bench.PERIOD, tone / 10)
     print(f"clock_faults = {normal_faults + slow_faults}")
     print(f"i2_peak_v = {np.max(np.abs(normal)):.4f}")
     print(f"settle_error_mv = {np.max(np.abs(normal - slow)) * 1e3:.4f}")
