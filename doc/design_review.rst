@@ -203,13 +203,13 @@ runs are design-review make targets outside it.
 Every clocked transient integrates with gear at the default trtol. The
 tolerance and the solver were chosen with ``make review-tolerance``: 0.56 ms
 of the full-scale sine at tt through the whole filter with the rebuilt
-lpf_clkgen, five runs side by side on one thread each, while a sign-off run
-shared the machine, so the CPU times are higher than on an idle machine
-(the reltol 5e-4 KLU run took 4.3 minutes a millisecond alone in
-``make review-r5``). The table below gives the CPU time per simulated
-millisecond and the RMS difference of the ladder's output samples from the
-reltol 1e-4 run after a gain and delay fit. None of the runs had a clock
-fault.
+lpf_clkgen and lpf_int5's schematic (that bench includes it), five runs side
+by side on one thread each, while a sign-off run shared the machine, so the
+CPU times are higher than on an idle machine (the reltol 5e-4 KLU run took
+4.3 minutes a millisecond alone in ``make review-r5``). The table below
+gives the CPU time per simulated millisecond and the RMS difference of the
+ladder's output samples from the reltol 1e-4 run after a gain and delay fit.
+None of the runs had a clock fault.
 
 .. list-table::
    :header-rows: 1
@@ -246,12 +246,12 @@ let latch flips through with the previous generator, so 5e-4 is kept until
 longer runs at 1e-3 show no clock fault. .noise stays on Sparse, which is
 the only solver that it accepts.
 
-The rebuilt lpf_clkgen was timed with ``make review-r5``: 0.2 ms of the
-full-scale sine at tt, gear, reltol 5e-4 and KLU, one thread a run, against
-the same run with ideal pulse sources placed at the generator's measured tt
-edge times (3 ns ramps, a review netlist only). The previous generator was
-run once through the same deck for comparison. The table below gives the
-results.
+The rebuilt lpf_clkgen was first timed with ``make review-r5`` while its
+decks still held lpf_int5's schematic: 0.2 ms of the full-scale sine at tt,
+gear, reltol 5e-4 and KLU, one thread a run, against the same run with ideal
+pulse sources placed at the generator's measured tt edge times (3 ns ramps,
+a review netlist only). The previous generator was run once through the same
+deck for comparison. The table below gives the results.
 
 .. list-table::
    :header-rows: 1
@@ -328,9 +328,10 @@ other. The table below gives them.
      - 0
 
 The extraction (115 MOS and 493 devices in all, against 63 schematic
-instances) costs 1.25 times the schematic with lpf_clkgen, which CI
-carries, so Magic's netlist is simulated as it stands and no merged
-extraction of the project's own is used.
+instances) costs 1.25 times the schematic with lpf_clkgen, which CI carries,
+so Magic's netlist is simulated as it stands and no merged extraction of the
+project's own is used. The rates of the netlist left in this revision are
+those of this last table.
 
 3. Crossings
 ============
