@@ -1,0 +1,41 @@
+# ---------------------------------------------------------------------------
+# test_datasheet.py   Results tables of the datasheet
+# ---------------------------------------------------------------------------
+import pytest
+
+from lpf import datasheet
+
+
+def write(folder, text):
+    path = folder / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + text)
+    return path
+
+
+def test_worst_sample_in_both_orders(tmp_path):
+    for order in ("-0.5,0.2", "0.2,-0.5"):
+        first, second = order.split(",")
+        figures = datasheet.values(write(tmp_path, f"offset,tt sample 1,{first},mV,schematic\n"
+                                                   f"offset,tt sample 2,{second},mV,schematic\n"))
+        assert datasheet.cell(figures["offset"], "tt") == "-0.5 (worst of 2)"
+
+
+def test_corner_is_not_mixed_with_another(tmp_path):
+    figures = datasheet.values(write(tmp_path, "gain_1k,tt,-0.02,dB,schematic\ngain_1k,ss_cold,-0.03,dB,schematic\n"))
+    assert datasheet.cell(figures["gain_1k"], "tt") == "-0.02"
+    assert datasheet.cell(figures["gain_1k"], "ff_hot") == "-"
+
+
+def test_limits():
+    assert datasheet.limit({"name": "a", "min": -0.5, "max": 0.5, "unit": "dB"}) == "-0.5 to 0.5 dB"
+    assert datasheet.limit({"name": "b", "min": 82, "unit": "dB", "stretch": True}) == "82 dB or more, stretch"
+    assert datasheet.limit({"name": "c", "max": 0}) == "0"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.limit({"name": "d"})
+
+
+def test_missing_and_garbled_values(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.values(tmp_path / "values.csv")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.values(write(tmp_path, "gain_1k,tt,minus,dB,schematic\n"))
