@@ -47,12 +47,8 @@ def _modes(modes):
 # ---------------------------------------------------------------------------
 # Least-squares fit
 # ---------------------------------------------------------------------------
-def fit_tones(samples, rate, frequency, harmonics, modes=()):
-    """Fit DC, harmonics k = 1..harmonics of frequency and the damped modes.
-
-    Sample n of the record is at time n / rate, with n = 0 at its first
-    sample, and harmonic k is Re(A_k exp(j 2 pi k frequency n / rate)).
-    """
+def _fit(samples, rate, frequency, harmonics, modes):
+    """Record, basis, weights and the number of tone columns of the fit."""
     record = _record(samples)
     if not rate > 0 or not frequency > 0:
         raise ValueError(f"rate ({rate}) and frequency ({frequency}) must be positive")
@@ -67,6 +63,7 @@ def fit_tones(samples, rate, frequency, harmonics, modes=()):
     for k in range(1, harmonics + 1):
         phase = 2 * math.pi * k * frequency / rate * n
         columns += [np.cos(phase), np.sin(phase)]
+    tones = len(columns)
     for z in _modes(modes):
         power = z ** n
         columns.append(power.real)
@@ -78,10 +75,25 @@ def fit_tones(samples, rate, frequency, harmonics, modes=()):
                          f"(needs {2 * len(columns)})")
 
     basis = np.column_stack(columns)
-    weights = np.linalg.lstsq(basis, record, rcond=None)[0]
+    return record, basis, np.linalg.lstsq(basis, record, rcond=None)[0], tones
+
+
+def fit_tones(samples, rate, frequency, harmonics, modes=()):
+    """Fit DC, harmonics k = 1..harmonics of frequency and the damped modes.
+
+    Sample n of the record is at time n / rate, with n = 0 at its first
+    sample, and harmonic k is Re(A_k exp(j 2 pi k frequency n / rate)).
+    """
+    record, basis, weights, _ = _fit(samples, rate, frequency, harmonics, modes)
     residual = record - basis @ weights
-    amplitudes = {k: complex(weights[2 * k - 1], -weights[2 * k]) for k in range(1, harmonics + 1)}
+    amplitudes = {k: complex(weights[2 * k - 1], -weights[2 * k]) for k in range(1, int(harmonics) + 1)}
     return Fit(float(weights[0]), amplitudes, float(np.sqrt(np.mean(residual ** 2))))
+
+
+def remove_modes(samples, rate, frequency, harmonics, modes):
+    """The record less the damped modes that the fit finds in it."""
+    record, basis, weights, tones = _fit(samples, rate, frequency, harmonics, modes)
+    return record - basis[:, tones:] @ weights[tones:]
 
 
 # ---------------------------------------------------------------------------

@@ -181,3 +181,14 @@ def test_bad_settings():
         spectrum.fit_tones(record, RATE, TONE, 2.5)
     with pytest.raises(ValueError, match="finite, non-zero pole"):
         spectrum.fit_tones(record, RATE, TONE, 3, [complex("nan")])
+
+
+def test_remove_modes_leaves_the_tones():
+    rate, tone = 128000.0, 1000.0
+    n = np.arange(256)
+    pole = 0.97 * np.exp(2j * np.pi * 3700.0 / rate)
+    tones = 0.7 * np.sin(2 * np.pi * tone / rate * n) + 0.7e-3 * np.cos(2 * np.pi * 3 * tone / rate * n)
+    ringing = 0.05 * (pole ** n).real
+    cleaned = spectrum.remove_modes(tones + ringing, rate, tone, 9, [pole])
+    assert np.max(np.abs(cleaned - tones)) < 1e-9
+    assert np.max(np.abs(spectrum.remove_modes(tones + ringing, rate, tone, 9, []) - tones - ringing)) < 1e-12
