@@ -146,3 +146,22 @@ def offset_gain(coefficients, integrator, periods=20000):
         held[row] += leak if integrator % 2 == 0 else 0.0
         output = held[4] + (1.0 if integrator == 5 else 0.0)
     return output
+
+
+# ---------------------------------------------------------------------------
+# Analog prototype
+# ---------------------------------------------------------------------------
+RIPPLE = 0.1                 # dB
+
+
+def chebyshev_gain(frequencies, ripple=RIPPLE, order=len(PROTOTYPE), edge=CUTOFF):
+    """Magnitude of the doubly terminated Chebyshev prototype with the input
+    doubled, so 1 at DC for an odd order."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies < 0):
+        raise ValueError("frequencies must be finite and non-negative")
+    x = frequencies / edge
+    inside = np.cos(order * np.arccos(np.clip(x, -1.0, 1.0)))
+    outside = np.cosh(order * np.arccosh(np.maximum(x, 1.0)))
+    polynomial = np.where(x <= 1.0, inside, outside)
+    return 1 / np.sqrt(1 + (10 ** (ripple / 10) - 1) * polynomial ** 2)
