@@ -9,7 +9,7 @@ REVIEW  := review/review.toml
 
 include gmid/gmid.mk
 
-.PHONY: all filter bench test signoff capacitors layout picture
+.PHONY: all filter model bench test signoff capacitors layout picture
 
 all: gmid layout
 
@@ -24,6 +24,10 @@ test:
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+
+# Block runs and the real-number model at one corner, e.g. make model CORNER=ff_hot
+model:
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 # One bench at one corner, e.g. make bench BENCH=loop CORNER=ss_cold
 bench:
@@ -53,7 +57,7 @@ picture: build/gds/lpf_int5.gds
 # ---------------------------------------------------------------------------
 # Design-review runs, recorded in doc/design_review.rst
 # ---------------------------------------------------------------------------
-.PHONY: review-r1 review-r2 review-r4 review-r5 review-r6 review-tolerance crossings offset-mc
+.PHONY: review-r1 review-r2 review-r4 review-r5 review-r6 review-r8 review-tolerance crossings offset-mc
 
 review-r1:
 	$(SIGNOFF) sim $(REVIEW) fullscale_90 --corner tt
@@ -74,6 +78,10 @@ review-tolerance:
 
 review-r6:
 	$(SIGNOFF) sim $(REVIEW) settling --corner ss_cold
+
+# The model's passband against the ideal Chebyshev prototype
+review-r8:
+	$(SIGNOFF) sim $(REVIEW) passband --corner tt
 
 # ---------------------------------------------------------------------------
 # Crossings of the ranges and the long mismatch run

@@ -21,7 +21,7 @@ def main():
     estimate = f"estimate {label}, noise variances from .noise of lpf_ota and the sampled-data budget"
     print(f"ota_gain_db = {20 * np.log10(parameters['gain_1']):.2f}  open-loop lpf_ota, .ac at balance")
     print(f"ota_swing_v = {parameters['swing_1']:.3f}  differential, open-loop lpf_ota, .dc")
-    print(f"ota_offset_uv = {parameters['offset_1'] * 1e6:.2f}  input-referred, open-loop lpf_ota, .dc")
+    print(f"ota_offset_uv = {round(parameters['offset_1'] * 1e6, 2) + 0.0:.2f}  input-referred, open-loop lpf_ota, .dc")
     print(f"gain_1k_db = {gain:.4f}  {label}")
     print(f"atten_8k_db = {attenuation:.3f}  {label}")
     print(f"model_noise_uvrms = {noise * 1e6:.2f}  {estimate}")

@@ -69,7 +69,7 @@ def write_parameters(path, parameters, heading=()):
         value = float(parameters[key])
         if not math.isfinite(value):
             raise ModelError(f"parameter {key} is {value}")
-        lines.append(f"{key:<20} {value:.12e}")
+        lines.append(f"{key:<20} {value:.17e}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -285,7 +285,8 @@ def balance_input(inputs, outputs):
         raise ValueError("the transfer needs at least 2 points of rising input, one output each")
     if not np.all(np.isfinite(outputs)):
         raise ValueError("the transfer holds NaN or inf")
-    crossings = np.flatnonzero(np.sign(outputs[:-1]) != np.sign(outputs[1:]))
+    below = outputs < 0
+    crossings = np.flatnonzero(below[:-1] != below[1:])
     if crossings.size != 1:
         raise ValueError(f"the output crosses zero {crossings.size} times in the sweep, expected once")
     index = crossings[0]
