@@ -99,9 +99,11 @@ runs are design-review make targets outside it.
      - The termination correction contradicted the capacitor table.
      - minor
      - Terminations are fully delayed branches at g/(2 pi fc T).
-     - The model bench is not built yet. The unit test of the committed
-       arrays holds their response at 1 kHz within 0.1 dB of the unquantized
-       ladder.
+     - ``make review-r8`` at tt runs the model with the corner's lpf_ota
+       gain and swing, every multiple of 50 Hz to 3.4 kHz at once at 5 mV
+       peak each, and compares each gain with the ideal Chebyshev prototype
+       (0.1 dB ripple, 3.4 kHz). The worst deviation was 0.112 dB at
+       2.8 kHz against 0.2 dB, met.
    * - R9
      - The noise budget was taken at nominal MIM density.
      - minor

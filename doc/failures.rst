@@ -400,3 +400,27 @@ with the signal. The full-scale run at ss_cold of R4 (thd -61.5 dBc against
 The fix is a larger cascode branch current, within the 0.65 mW of the power
 row (0.467 mW at tt now), with lpf_bias's replica and the drawn lpf_int5
 following the new units. It is not made in this revision.
+
+29. Noise budget and model weight three paths differently (open)
+================================================================
+
+The model bench read 30.78, 27.45 and 34.58 uVrms at tt, ss_cold and
+ff_hot, where the noise bench estimates 29.70, 26.49 and 33.40 uVrms from
+the same variances, so its dynamic range is 0.3 dB lower. Runs of the model
+at tt with one kind of source at a time (two seeds of 16384 periods each)
+gave 21.78 uVrms of kT/C noise against the budget's 22.21, 19.35 of
+sampled OTA noise against 19.51, 4.02 of chopped flicker against 1.37 and
+2.90 of cascode flicker against 2.56.
+
+The budget weights every integrator's charge by the ladder's transfer from
+a state step at the end of a period. An odd integrator transfers in ph1, so
+the even integrators that sample it in ph2 of the same period see the step
+at once. With that timing the kT/C power of int1 is 1.37 times and that of
+int5 0.75 times the budget's, and int3 is unchanged. The budget also refers
+flicker to the output through the charge that the injection ratio leaves on
+C_I only, while the model also carries the input error that appears at the
+OTA's output and is sampled by the neighbouring branches. That path is what
+triples the chopped share.
+
+The budget is left as it is, so the noise row keeps its figures. The
+dynamic-range rows are judged on the model, which carries both paths.

@@ -8,7 +8,7 @@ module lpf_model_bench;
   localparam real PERIOD  = 7812.5;           // ns, 128 kHz
   localparam real RELEASE = 8.5 * PERIOD;     // a rising edge, as in the filter benches
   localparam real PI      = 3.14159265358979323846;
-  localparam int  TONES   = 64;
+  localparam int  TONES   = 128;
 
   logic clk       = 1'b0;
   logic reset     = 1'b1;
