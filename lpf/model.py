@@ -344,10 +344,15 @@ def corner():
         raise bench.BenchError(f"{error.args[0]} is not set; run the model through signoff") from None
 
 
-def parameters_at(folder, noise_run=True):
+def parameters_at(folder, noise_run=True, header=None, netlist_path=None):
     """Model parameters at the signoff run's corner, from block runs of
-    lpf_ota and the arrays and wiring of the netlist."""
-    header, netlist_path, name, kelvin = corner()
+    lpf_ota and the arrays and wiring of the netlist. A bench without
+    SIGNOFF_HEADER and SIGNOFF_NETLIST passes its own model header and a
+    netlist that holds lpf_ota, lpf_bias and the five arrays."""
+    if header and netlist_path and not noise_run:
+        name, kelvin = os.environ.get("SIGNOFF_CORNER", "?"), None
+    else:
+        header, netlist_path, name, kelvin = corner()
     folder = Path(folder)
     arrays = netlist.read_arrays(Path(netlist_path).read_text())
     coefficients = coefficients_at(netlist_path)
@@ -422,9 +427,9 @@ def passband(folder, parameters, coefficients, binary=None, step=PASSBAND_STEP, 
     return frequencies, 20 * np.log10([gains[k] for k in range(1, count + 1)])
 
 
-def gain_1k_db(folder):
+def gain_1k_db(folder, header=None, netlist_path=None):
     """The model's gain at 1 kHz at the signoff run's corner, for a bench
     that compares it with the transistors. Runs lpf_ota open loop in folder."""
     folder = Path(folder)
-    parameters, coefficients = parameters_at(folder, noise_run=False)
+    parameters, coefficients = parameters_at(folder, noise_run=False, header=header, netlist_path=netlist_path)
     return two_tone(folder, parameters, coefficients)[0]
