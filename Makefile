@@ -9,9 +9,9 @@ REVIEW  := review/review.toml
 
 include gmid/gmid.mk
 
-.PHONY: all filter bench test signoff capacitors layout picture
+.PHONY: all filter bench test signoff capacitors layout picture ctrl
 
-all: gmid layout
+all: gmid layout ctrl
 
 # ---------------------------------------------------------------------------
 # Main job and tests
@@ -49,6 +49,28 @@ build/gds/lpf_int5.gds: layout/lpf_int5.py
 # The committed picture doc/lpf_int5.png is made here
 picture: build/gds/lpf_int5.gds
 	$(LAYOUT_PYTHON) layout/picture.py $< doc/lpf_int5.png
+
+# ---------------------------------------------------------------------------
+# lpf_ctrl for the filter runs
+# ---------------------------------------------------------------------------
+# The flow's own synthesis step makes the netlist, which Icarus compiles with
+# the kit's cell models into the image that d_cosim loads.
+CTRL_WORK  := build/ctrl/synth
+CTRL_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+ctrl: build/ctrl/lpf_ctrl.vvp
+
+# Yosys's abc hangs with a long TMPDIR
+build/ctrl/lpf_ctrl.v: rtl/lpf_ctrl.sv flow/config.mk flow/lpf_ctrl.sdc
+	rm -rf $(CTRL_WORK)
+	TMPDIR=/tmp $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath $(CTRL_WORK)) synth
+	cp $(CTRL_WORK)/results/sky130hd/lpf_ctrl/base/1_2_yosys.v $@
+
+# d_cosim's Icarus passes nothing to the outputs without a timescale
+build/ctrl/lpf_ctrl.vvp: build/ctrl/lpf_ctrl.v
+	printf '`timescale 1ns / 1ps\n' > build/ctrl/timescale.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s lpf_ctrl -o $@ \
+	    build/ctrl/timescale.v $(CTRL_CELLS)/primitives.v $(CTRL_CELLS)/sky130_fd_sc_hd.v $<
 
 # ---------------------------------------------------------------------------
 # Design-review runs, recorded in doc/design_review.rst
