@@ -31,6 +31,9 @@ Vchop      chop_pad  0  PWL(0 0 {{assert}} 0 {{assert+5n}} {{vdd}})
 .tran {{period/16}} {{assert+{length}}}
 
 .control
+* ngspice cuts trtol to 1 for the whole circuit where XSPICE devices sit,
+* which doubles the time points, so restore the default of 7.
+set xtrtol=7
 run
 wrdata chopoff_{state}.dat v(outp) v(outn) v(xfilter.cha) v(xfilter.chb) v(xfilter.reset) v(chop_off)
 .endc
@@ -53,7 +56,7 @@ def test_copy(folder):
 def run(folder, state, assert_periods, int1):
     deck = folder / f"chopoff_{state}.sp"
     deck.write_text(DECK.format(state=state, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                int1=int1, includes="\n".join(f".include {Path(c).resolve()}" for c in CELLS),
+                                int1=int1, includes=bench.includes(CELLS, folder),
                                 root=Path.cwd(), assert_periods=assert_periods, length=LENGTH))
     bench.ngspice(deck)
     return bench.read_wrdata(folder / f"chopoff_{state}.dat", 6)

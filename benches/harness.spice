@@ -40,9 +40,10 @@ Rchop    chop_pad   chop_off  1k
 * ---------------------------------------------------------------------------
 Rsource_p  source_p  inp  1k
 Rsource_n  source_n  inn  1k
-Xfilter    inp inn outp outn clk rst_n chop_off vdd_filter 0 lpf_top
+Xfilter    inp inn outp outn clk rst_n chop_off ready vdd_filter 0 lpf_top
 Cload_p    outp      0    2p
 Cload_n    outn      0    2p
+Cload_r    ready     0    1p
 
 * ---------------------------------------------------------------------------
 * Starting point

@@ -19,6 +19,9 @@ Vchop      chop_pad  0  0
 .tran {period/16} {release+length}
 
 .control
+* ngspice cuts trtol to 1 for the whole circuit where XSPICE devices sit,
+* which doubles the time points, so restore the default of 7.
+set xtrtol=7
 run
 wrdata offset.dat v(outp) v(outn) v(xfilter.reset) v(xfilter.cha) v(xfilter.chb)
 .endc

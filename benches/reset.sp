@@ -19,6 +19,9 @@ Vchop      chop_pad  0  0
 .tran {period/16} {release+6*period}
 
 .control
+* ngspice cuts trtol to 1 for the whole circuit where XSPICE devices sit,
+* which doubles the time points, so restore the default of 7.
+set xtrtol=7
 run
 wrdata reset.dat v(xfilter.v1p) v(xfilter.v1n) v(xfilter.i2p) v(xfilter.i2n) v(xfilter.v3p) v(xfilter.v3n)
 + v(xfilter.i4p) v(xfilter.i4n) v(outp) v(outn) v(xfilter.vcmo) v(xfilter.reset) v(xfilter.cha) v(xfilter.chb)

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * lpf_top.spice   Imari-lowpass fifth-order switched-capacitor filter
 * ---------------------------------------------------------------------------
-.subckt lpf_top inp inn outp outn clk rst_n chop_off vdd vss
+.subckt lpf_top inp inn outp outn clk rst_n chop_off ready vdd vss
 
 * ---------------------------------------------------------------------------
 * Bias and clocks
@@ -9,6 +9,23 @@
 Xbias   vbp vbpc vbn vbnc vcmc vcmc vcmi vcmo vdd vss lpf_bias
 Xclock  clk rst_n chop_off ph1 ph1_n ph1e ph1e_n ph2 ph2_n ph2e ph2e_n
 +       cha cha_n chb chb_n reset reset_n chop_mode vdd vss lpf_clkgen
+
+* ---------------------------------------------------------------------------
+* Control logic
+* ---------------------------------------------------------------------------
+* lpf_ctrl runs as its synthesized netlist in Icarus (make ctrl), bridged at
+* its own pins. The input bridges switch at half the supply with no band
+* between, so that a slow edge never hands the cells an unknown. ready is
+* driven from the bridge and not from vdd, so the supply meter leaves out
+* the logic's current, well under 1 uA at 128 kHz.
+Actrl_in   [clk reset chop_mode chop_off] [ctrl_clk ctrl_reset ctrl_mode ctrl_pin] lpf_ctrl_in
+Actrl      [ctrl_clk ctrl_reset ctrl_mode ctrl_pin] [ctrl_ready] lpf_ctrl_logic
+Actrl_out  [ctrl_ready] [ready_drive] lpf_ctrl_out
+* output resistance of a small buffer, 0.2 ns into the 1 pF load
+Rready     ready_drive ready 200
+.model lpf_ctrl_in    adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model lpf_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/lpf_ctrl.vvp"]
+.model lpf_ctrl_out   dac_bridge out_low=0 out_high={vdd} t_rise=3n t_fall=3n
 
 * ---------------------------------------------------------------------------
 * Ladder

@@ -5,11 +5,12 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
 
-from lpf import clocks, ladder, netlist
+from lpf import clocks, ladder, netlist, ready
 
 PERIOD  = 1 / ladder.CLOCK
 RELEASE = 8.5 * PERIOD
@@ -37,6 +38,10 @@ def ngspice(deck):
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b", done.stdout + done.stderr):
         raise BenchError(f"ngspice failed on {deck.name}; see {log}")
+
+    # A d_cosim whose image did not load only warns, and holds its outputs at 0
+    if re.search(r"Unable to open input file|mismatched XSPICE/co-simulator", done.stdout + done.stderr):
+        raise BenchError(f"a d_cosim image did not load in {deck.name}; see {log}")
 
 
 def run_folder():
@@ -88,6 +93,35 @@ def supply():
 def clock_faults(times, reset, cha, chb, chop_off=None, period=PERIOD):
     """Clock faults of a whole-filter record, judged at half the corner's supply."""
     return clocks.count_faults(times, reset, cha, chb, period, supply() / 2, chop_off=chop_off).total
+
+
+def includes(paths, folder):
+    """.include lines for netlists of the project. A netlist that names $ROOT
+    (lpf_top's d_cosim image) is included as a copy in the run folder with the
+    project's root filled in, which signoff does only in decks it writes."""
+    root = str(Path.cwd().resolve())
+    lines = []
+    for path in map(Path, paths):
+        text = path.read_text()
+        if "$ROOT" in text:
+            text = text.replace("$ROOT", root)
+            # Check the image first: without it ngspice warns and then mostly hangs
+            for image in re.findall(r'sim_args\s*=\s*\[\s*"([^"]+)"', text):
+                if not Path(image).is_file() or Path(image).stat().st_size == 0:
+                    raise BenchError(f"{path} loads {image}, which is missing or empty; make ctrl builds it")
+
+            # Rename into place, so that runs side by side never read a half-written copy
+            path = Path(folder) / f"rooted_{path.name}"
+            partial = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
+            partial.write_text(text)
+            os.replace(partial, path)
+        lines.append(f".include {path.resolve()}")
+    return "\n".join(lines)
+
+
+def ready_periods(times, line, release=RELEASE, period=PERIOD):
+    """Clock periods from release to ready's rise, judged at half the corner's supply."""
+    return ready.rise_periods(times, line, release, period, supply() / 2)
 
 
 def netlist_coefficients(folder):

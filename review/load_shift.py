@@ -28,6 +28,9 @@ Vchop      chop_pad  0  0
 .tran {{period/16}} {{release+1m}}
 
 .control
+* ngspice cuts trtol to 1 for the whole circuit where XSPICE devices sit,
+* which doubles the time points, so restore the default of 7.
+set xtrtol=7
 run
 wrdata {name}.dat v(outp) v(outn) v(xfilter.reset) v(xfilter.cha) v(xfilter.chb)
 .endc
@@ -56,7 +59,7 @@ def run(folder, name, shift):
     ota, int1 = copies(folder, shift)
     deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(name=name, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                ota=ota, int1=int1, includes="\n".join(f".include {Path(c).resolve()}" for c in CELLS),
+                                ota=ota, int1=int1, includes=bench.includes(CELLS, folder),
                                 root=Path.cwd()))
     bench.ngspice(deck)
     times, columns = bench.read_wrdata(folder / f"{name}.dat", 5)

@@ -16,7 +16,7 @@
 .param cha_on    = 25.8n
 .param rel_at    = 20.5n
 
-.subckt lpf_top inp inn outp outn clk rst_n chop_off vdd vss
+.subckt lpf_top inp inn outp outn clk rst_n chop_off ready vdd vss
 
 * ---------------------------------------------------------------------------
 * Bias and ideal clocks
@@ -39,6 +39,19 @@ Vchb     chb     vss PULSE(0 {vdd} {release+period+cross+chb_on-ramp/2} {ramp} {
 Vchb_n   chb_n   vss PULSE({vdd} 0 {release+period+cross+chb_on-ramp/2} {ramp} {ramp} {period+chb_off-chb_on-ramp} {2*period})
 Vreset   reset   vss PWL(0 {vdd} {release+cross+rel_at-ramp/2} {vdd} {release+cross+rel_at+ramp/2} 0)
 Vreset_n reset_n vss PWL(0 0 {release+cross+rel_at-ramp/2} 0 {release+cross+rel_at+ramp/2} {vdd})
+
+* ---------------------------------------------------------------------------
+* Control logic
+* ---------------------------------------------------------------------------
+* As in lpf_top, with the chopper mode held low in place of lpf_clkgen's
+Vchop_mode chop_mode  vss 0
+Actrl_in   [clk reset chop_mode chop_off] [ctrl_clk ctrl_reset ctrl_mode ctrl_pin] lpf_ctrl_in
+Actrl      [ctrl_clk ctrl_reset ctrl_mode ctrl_pin] [ctrl_ready] lpf_ctrl_logic
+Actrl_out  [ctrl_ready] [ready_drive] lpf_ctrl_out
+Rready     ready_drive ready 200
+.model lpf_ctrl_in    adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model lpf_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/lpf_ctrl.vvp"]
+.model lpf_ctrl_out   dac_bridge out_low=0 out_high={vdd} t_rise=3n t_fall=3n
 
 * ---------------------------------------------------------------------------
 * Ladder

@@ -19,6 +19,9 @@ Vchop      chop_pad  0  0
 .tran {period/16} 0.2m
 
 .control
+* ngspice cuts trtol to 1 for the whole circuit where XSPICE devices sit,
+* which doubles the time points, so restore the default of 7.
+set xtrtol=7
 run
 rusage all
 set filetype=ascii

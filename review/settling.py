@@ -34,6 +34,9 @@ Vchop      chop_pad  0  0
 .tran {{period/16}} {{release+{periods}*period}}
 
 .control
+* ngspice cuts trtol to 1 for the whole circuit where XSPICE devices sit,
+* which doubles the time points, so restore the default of 7.
+set xtrtol=7
 run
 wrdata {name}.dat v(xfilter.i2p) v(xfilter.i2n) v(xfilter.reset) v(xfilter.cha) v(xfilter.chb)
 .endc
@@ -51,7 +54,7 @@ def peak_frequency():
 def run(folder, name, period, tone):
     deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(period=period, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                includes="\n".join(f".include {Path(c).resolve()}" for c in CELLS), root=Path.cwd(),
+                                includes=bench.includes(CELLS, folder), root=Path.cwd(),
                                 amplitude=AMPLITUDE, tone=tone, periods=PERIODS, name=name, reset=RESET))
     bench.ngspice(deck)
     times, columns = bench.read_wrdata(folder / f"{name}.dat", 5)

@@ -40,6 +40,9 @@ Vchop      chop_pad  0  0
 .tran {{period/16}} {{release+{periods}*period}}
 
 .control
+* ngspice cuts trtol to 1 for the whole circuit where XSPICE devices sit,
+* which doubles the time points, so restore the default of 7.
+set xtrtol=7
 run
 rusage all
 wrdata {name}.dat v(outp) v(outn) v(xfilter.reset) v(xfilter.cha) v(xfilter.chb)
@@ -52,7 +55,7 @@ def run(folder, name, options):
     deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(name=name, options=options, header=os.environ["SIGNOFF_HEADER"],
                                 netlist=os.environ["SIGNOFF_NETLIST"], root=Path.cwd(), periods=PERIODS,
-                                includes="\n".join(f".include {Path(c).resolve()}" for c in CELLS)))
+                                includes=bench.includes(CELLS, folder)))
     bench.ngspice(deck)
     log = deck.with_suffix(".log").read_text()
     cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", log)

@@ -193,3 +193,37 @@ def test_extracted_array_comes_from_its_schematic(tmp_path):
     (tmp_path / "cells.spice").write_text(text)
     whole = netlist.coefficients(netlist.read([f"cells/lpf_caps{k}.spice" for k in range(1, 6)]))
     assert bench.netlist_coefficients(tmp_path) == whole
+
+
+# ---------------------------------------------------------------------------
+# Includes of the project's netlists
+# ---------------------------------------------------------------------------
+def test_root_is_filled_in_a_copy(tmp_path, monkeypatch):
+    project = tmp_path / "project"
+    (project / "cells").mkdir(parents=True)
+    (project / "cells/top.spice").write_text('.model logic d_cosim sim_args=["$ROOT/build/a.vvp"]\n')
+    (project / "build").mkdir()
+    (project / "build/a.vvp").write_text("#! vvp\n")
+    (project / "cells/plain.spice").write_text("R1 a b 1k\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    monkeypatch.chdir(project)
+
+    lines = bench.includes(["cells/plain.spice", "cells/top.spice"], folder).split("\n")
+    assert lines == [f".include {project / 'cells/plain.spice'}", f".include {folder / 'rooted_top.spice'}"]
+    assert (folder / "rooted_top.spice").read_text() == f'.model logic d_cosim sim_args=["{project}/build/a.vvp"]\n'
+    assert "$ROOT" in (project / "cells/top.spice").read_text()
+
+
+def test_missing_image_fails(tmp_path, monkeypatch):
+    (tmp_path / "top.spice").write_text('.model logic d_cosim sim_args=["$ROOT/build/none.vvp"]\n')
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(bench.BenchError, match="missing or empty"):
+        bench.includes(["top.spice"], tmp_path)
+
+
+def test_missing_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(FileNotFoundError):
+        bench.includes(["cells/none.spice"], tmp_path)
+
