@@ -22,7 +22,7 @@ def main():
     arguments = parser.parse_args()
 
     folder = bench.run_folder()
-    times, columns = bench.read_wrdata(folder / "fullscale.dat", 8)
+    times, columns = bench.read_wrdata(folder / "fullscale.dat", 9)
     print(f"clock_faults = {bench.clock_faults(times, *columns[:, 4:7].T)}")
 
     # Supply charge, integrated on the meter node in coulombs
@@ -47,6 +47,7 @@ def main():
     ideal = ladder.simulate(coefficients, AMPLITUDE * np.sin(2 * np.pi * TONE * instants + np.radians(arguments.phase)))[-WINDOW:, 4]
     print(f"thd_floor_db = {spectrum.thd_db(ideal, ladder.CLOCK, TONE, modes=modes):.3f}")
     print(f"thd_plain_db = {spectrum.thd_db(output, ladder.CLOCK, TONE):.3f}")
+    print(f"ready_periods = {bench.ready_periods(times, columns[:, 8]):.3f}")
 
 
 if __name__ == "__main__":

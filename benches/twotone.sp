@@ -19,10 +19,13 @@ Vsource_n  source_n  tone_n  SIN({common} {-amplitude} 1k {release})
 Vtone_n    tone_n    0       SIN(0        {-amplitude} 8k {release})
 Vchop      chop_pad  0  0
 
-.save v(outp) v(outn) v(inp) v(inn) v(xfilter.reset) v(xfilter.cha) v(xfilter.chb)
+.save v(outp) v(outn) v(inp) v(inn) v(xfilter.reset) v(xfilter.cha) v(xfilter.chb) v(ready)
 .tran {period/16} {release+length}
 
 .control
+* ngspice cuts trtol to 1 for the whole circuit where XSPICE devices sit,
+* which doubles the time points, so restore the default of 7.
+set xtrtol=7
 run
-wrdata twotone.dat v(outp) v(outn) v(inp) v(inn) v(xfilter.reset) v(xfilter.cha) v(xfilter.chb)
+wrdata twotone.dat v(outp) v(outn) v(inp) v(inn) v(xfilter.reset) v(xfilter.cha) v(xfilter.chb) v(ready)
 .endc

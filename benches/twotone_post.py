@@ -13,7 +13,7 @@ WINDOW  = 256
 
 def main():
     folder = bench.run_folder()
-    times, columns = bench.read_wrdata(folder / "twotone.dat", 7)
+    times, columns = bench.read_wrdata(folder / "twotone.dat", 8)
     print(f"clock_faults = {bench.clock_faults(times, *columns[:, 4:7].T)}")
     samples = bench.ladder_samples(times, columns, PERIODS)
     output = samples[-WINDOW:, 0] - samples[-WINDOW:, 1]
@@ -27,6 +27,7 @@ def main():
     stop = np.abs(out.amplitudes[8]) / np.abs(src.amplitudes[8])
     print(f"gain_1k_db = {20 * np.log10(gain):.4f}")
     print(f"atten_8k_db = {-20 * np.log10(stop):.3f}")
+    print(f"ready_periods = {bench.ready_periods(times, columns[:, 7]):.3f}")
 
 
 if __name__ == "__main__":
