@@ -28,7 +28,10 @@ def tool(name):
 
 
 def command(arguments, folder, log):
-    done = subprocess.run(arguments, cwd=folder, capture_output=True, text=True, timeout=600)
+    try:
+        done = subprocess.run(arguments, cwd=folder, capture_output=True, text=True, timeout=600)
+    except subprocess.TimeoutExpired:
+        raise bench.BenchError(f"{Path(arguments[0]).name} ran past 10 minutes") from None
     (folder / log).write_text(" ".join(map(str, arguments)) + "\n" + done.stdout + done.stderr)
     if done.returncode != 0:
         raise bench.BenchError(f"{Path(arguments[0]).name} failed; see {folder / log}")

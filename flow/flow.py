@@ -6,6 +6,7 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -19,9 +20,14 @@ MINUTES = 30
 
 
 def logged(arguments, log, environment=None):
-    with open(log, "w") as stream:
-        done = subprocess.run(arguments, stdout=stream, stderr=subprocess.STDOUT, text=True,
-                              env=environment, timeout=60 * MINUTES)
+    if not shutil.which(arguments[0]):
+        raise bench.BenchError(f"{arguments[0]} is not installed")
+    try:
+        with open(log, "w") as stream:
+            done = subprocess.run(arguments, stdout=stream, stderr=subprocess.STDOUT, text=True,
+                                  env=environment, timeout=60 * MINUTES)
+    except subprocess.TimeoutExpired:
+        raise bench.BenchError(f"{arguments[0]} ran past {MINUTES} minutes; see {log}") from None
     if done.returncode != 0:
         raise bench.BenchError(f"{Path(arguments[0]).name} failed; see {log}")
     return Path(log).read_text(errors="replace")
