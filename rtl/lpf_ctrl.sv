@@ -17,9 +17,10 @@ module lpf_ctrl #(
     logic             mode_seen;
     logic             settled;
 
-    // lpf_clkgen moves reset and chop_mode a few tens of ns after the rising
-    // clk edge, as ph2 falls and its flops' slaves open, so both are sampled
-    // on the falling edge, half a period from either change.
+    // lpf_clkgen releases reset and changes chop_mode about 20 ns after the
+    // rising clk edge, as ph2 falls and its flops' slaves open, so both are
+    // sampled on the falling edge, half a period from either change. reset
+    // also clears every flop at once, so ready falls with it.
     always_ff @(negedge clk or posedge reset) begin
         if (reset) begin
             periods   <= '0;
