@@ -8,11 +8,12 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from lpf import bench
+from lpf import bench, model, readiness
 
 RTL      = Path("rtl/lpf_ctrl.sv")
 NETLIST  = Path("build/ctrl/lpf_ctrl.v")
 RESET_TB = Path("benches/logic_reset.sv")
+MODEL_TB = Path("benches/logic_bench.sv")
 STATES   = range(8)                    # clk, chop_mode, chop_off
 CELLS    = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 
@@ -86,11 +87,57 @@ def reset_test(folder):
 
 
 # ---------------------------------------------------------------------------
+# Self-checking bench around the model
+# ---------------------------------------------------------------------------
+THRESHOLD = 0.7e-3                 # V, 0.1 % of the 0.7 V full-scale peak
+SHORTEST  = 300                    # periods that a settled value needs
+GAIN      = 10 ** (66 / 20)        # ota_gain row's least value
+SWING     = 0.99                   # V, below the least that the model bench reads
+KNOWN     = 5e-3                   # V at int1, the chopoff bench's offset
+
+
+def model_parameters(folder):
+    """The model on the committed arrays and wiring with the slowest amplifier
+    that the rows allow, and the chopoff bench's offset at int1, so that a
+    change of the chopper mode steps the output. Noise is off, so that every
+    input and mode has one settled value."""
+    arrays = folder / "arrays.spice"
+    arrays.write_text("\n".join(Path(f"cells/lpf_caps{k}.spice").read_text() for k in range(1, 6)))
+    changes = {"use_noise": 0.0, "use_flicker": 0.0, "offset_1": KNOWN}
+    for k in range(1, 6):
+        changes.update({f"gain_{k}": GAIN, f"swing_{k}": SWING})
+    path = folder / "logic.par"
+    model.write_parameters(path, model.ideal(model.coefficients_at(arrays), **changes))
+    return path
+
+
+def model_bench(folder):
+    """Clock edges at which ready is high while the pin differs from the
+    latched mode, and record rows at which ready is high before the model's
+    output has settled, after reset and after chop_off changes."""
+    iverilog, vvp = tool("iverilog"), tool("vvp")
+    parameters = model_parameters(folder)
+    image = folder / "logic_bench.vvp"
+    command([iverilog, "-g2012", "-s", "logic_bench", "-o", image,
+             MODEL_TB.resolve(), Path("model/lpf_model.sv").resolve(), RTL.resolve()], folder, "logic_bench_compile.log")
+    output = command([vvp, "-n", image, f"+parameters={parameters}", f"+record={folder / 'logic_record.txt'}"],
+                     folder, "logic_bench.log")
+    found = re.search(r"(?m)^pin_failures = (\d+)$", output)
+    if not found:
+        raise bench.BenchError("the logic bench printed no pin_failures")
+    pin = int(found[1])
+    early, worst = readiness.early_ready(readiness.read_record(folder / "logic_record.txt"), THRESHOLD, SHORTEST)
+    print(f"pin_failures = {pin}")
+    print(f"early_ready = {early}")
+    print(f"early_error_mv = {worst * 1e3:.3f}")
+    print(f"failures = {pin + early}")
+
+
+# ---------------------------------------------------------------------------
 # Benches
 # ---------------------------------------------------------------------------
-# Each prints its own figures. The self-checking bench around the model,
-# which prints failures, is added to this list.
-BENCHES = [reset_test]
+# Each prints its own figures.
+BENCHES = [reset_test, model_bench]
 
 
 def main():
