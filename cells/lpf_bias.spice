@@ -57,9 +57,9 @@ XMvbnc_p    vbnc    vbp     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=
 XMvbnc_n    vbnc    vbnc    shift_n vss  sky130_fd_pr__nfet_01v8     W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRshift_n   shift_n vss     vss          sky130_fd_pr__res_high_po w=1.41 l=580
 
-* p replica, gm/ID 10, L 2
+* p replica, gm/ID 12, L 2, two units at the p cascode's 0.8 uA a unit
 XRshift_p   vdd     shift_p vss          sky130_fd_pr__res_high_po w=1.41 l=580
-XMvbpc_p    vbpc    vbpc    shift_p vdd  sky130_fd_pr__pfet_01v8_lvt W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMvbpc_p    vbpc    vbpc    shift_p vdd  sky130_fd_pr__pfet_01v8_lvt W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 mult=2
 XMvbpc_n    vbpc    vbn     vss     vss  sky130_fd_pr__nfet_01v8_lvt W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ---------------------------------------------------------------------------
@@ -67,7 +67,7 @@ XMvbpc_n    vbpc    vbn     vss     vss  sky130_fd_pr__nfet_01v8_lvt W=3 L=4 nf=
 * ---------------------------------------------------------------------------
 * vcmc is the control voltage at which the replica holds its output at vcmo.
 * The replica runs at half the OTA's half circuit, because the tail (15
-* units) and the loads (2 a side) have no smaller whole-unit ratio. The pair
+* units) and the sinks (8 and 6 a side) have no smaller whole-unit ratio. The pair
 * then carries 4 tail units, and 2 of its 32 devices pass the extra quarter
 * unit into a second folding node held near the first, so the tail sees the
 * OTA's drain voltage and the folding node the OTA's current balance.
@@ -89,24 +89,24 @@ XMrep_spill_n  rep_spill vbn         vss       vss  sky130_fd_pr__nfet_01v8_lvt 
 * spill cascode, the OTA's cascode density at about 0.36 uA
 XMrep_spill_c  vdd       vbnc        rep_spill vss  sky130_fd_pr__nfet_01v8     W=1   L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* fold sinks, the OTA's unit, 3 x 1.9 uA
-XMrep_sink     rep_fold  vbn         vss       vss  sky130_fd_pr__nfet_01v8_lvt W=3 L=4   nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=3  mult=3
+* fold sinks, the OTA's unit, 4 x 1.85 uA
+XMrep_sink     rep_fold  vbn         vss       vss  sky130_fd_pr__nfet_01v8_lvt W=3 L=4   nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4  mult=4
 
-* CM sinks, the OTA's unit, 2 x 2.2 uA, gm 51 uS
-XMrep_cmc      rep_fold  vcmc_return vss       vss  sky130_fd_pr__nfet_01v8_lvt W=3 L=4   nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2  mult=2
+* CM sinks, the OTA's unit, 3 x 1.9 uA
+XMrep_cmc      rep_fold  vcmc_return vss       vss  sky130_fd_pr__nfet_01v8_lvt W=3 L=4   nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=3  mult=3
 
 * fold chopper, one on switch at the OTA's current density
 XMrep_chop_f   rep_ncas  vdd         rep_fold  vss  sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* cascodes, the OTA's units, 1.8 uA
-XMrep_ncas     rep_out   vbnc        rep_ncas  vss  sky130_fd_pr__nfet_01v8     W=5 L=2   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMrep_pcas     rep_out   vbpc        rep_pcas  vdd  sky130_fd_pr__pfet_01v8_lvt W=5 L=2   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* cascodes, the OTA's units, 4.9 uA
+XMrep_ncas     rep_out   vbnc        rep_ncas  vss  sky130_fd_pr__nfet_01v8     W=5 L=2   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=3  mult=3
+XMrep_pcas     rep_out   vbpc        rep_pcas  vdd  sky130_fd_pr__pfet_01v8_lvt W=5 L=2   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=6  mult=6
 
 * load chopper, one on switch at the OTA's current density
 XMrep_chop_l   rep_pcas  vss         rep_load  vdd  sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * load, the OTA's unit
-XMrep_load     rep_load  vbp         vdd       vdd  sky130_fd_pr__pfet_01v8_lvt W=5 L=1   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMrep_load     rep_load  vbp         vdd       vdd  sky130_fd_pr__pfet_01v8_lvt W=5 L=2   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=6  mult=6
 
 * ---------------------------------------------------------------------------
 * Replica amplifier

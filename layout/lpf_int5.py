@@ -65,12 +65,14 @@ CHANNEL_TOP = 1.60           # capm bottom to the first track
 # Draw every finger of the OTA's current sources at the schematic's unit W,
 # because lpf_bias's replica copies that unit: wider fingers fall in other
 # model bins, and 8 % more sink current put the outputs 25 mV below vcmo.
-# The sinks and loads sit inside the choppers, so their three and one groups
-# a side are interleaved ABAB rather than centred.
+# The sinks and loads sit inside the choppers, so their groups are
+# interleaved ABAB rather than centred. The loads are L 2, the tail L 1.
 SINK_N, SINK_P = ["vss", "vbn", "fold_n", "vbn"], ["vss", "vbn", "fold_p", "vbn"]
 CMC_N,  CMC_P  = ["vss", "cmc", "fold_n", "cmc"], ["vss", "cmc", "fold_p", "cmc"]
 PAIR_A, PAIR_B = ["tail", "gate_a", "fold_n", "gate_a"], ["tail", "[gate_b]", "fold_p", "[gate_b]"]
 LOAD_N, LOAD_P = ["vdd", "vbp", "load_n", "vbp"], ["vdd", "vbp", "load_p", "vbp"]
+NCAS_N, NCAS_P = ["ncas_n", "vbnc", "outn", "vbnc"], ["ncas_p", "vbnc", "outp", "vbnc"]
+PCAS_N, PCAS_P = ["pcas_n", "vbpc", "outn", "vbpc"], ["pcas_p", "vbpc", "outp", "vbpc"]
 TAIL           = 7 * ["vdd", "vbp", "tail", "vbp"] + ["vdd", "vbp", "tail"]
 
 
@@ -80,10 +82,10 @@ def abba(first, second, end):
 
 ROW_ISLANDS = [
     ("nmos", "vss", [
-        ("nlvt", 3.0,  4.0,  3 * (SINK_N + SINK_P) + ["vss"]),
-        ("nlvt", 3.0,  4.0,  abba(CMC_N, CMC_P, "vss")),
-        ("nstd", 5.0,  2.0,  ["ncas_n", "vbnc", "outn", "vbnc", "ncas_n"]),
-        ("nstd", 5.0,  2.0,  ["ncas_p", "vbnc", "outp", "vbnc", "ncas_p"]),
+        ("nlvt", 3.0,  4.0,  4 * (SINK_N + SINK_P) + ["vss"]),
+        ("nlvt", 3.0,  4.0,  3 * (CMC_N + CMC_P) + ["vss"]),
+        ("nstd", 5.0,  2.0,  3 * NCAS_N + ["ncas_n"]),
+        ("nstd", 5.0,  2.0,  3 * NCAS_P + ["ncas_p"]),
     ]),
     ("nmos", "vss", [
         ("nlvt", 1.0,  0.15, ["gate_a", "cha", "sumn", "[chb]", "gate_b", "cha", "sump", "[chb]", "gate_a"]),
@@ -103,12 +105,12 @@ ROW_ISLANDS = [
         ("plvt", 6.0,  0.35, ["outn", "ph2_n", "self_bottom_p", "[ph1_n]", "vcmo", "[ph1_n]", "self_bottom_n", "ph2_n", "outp"]),
         ("plvt", 6.0,  0.35, ["outp", "reset_n", "outn"]),
         ("plvt", 6.0,  0.35, ["outp", "ph2_n", "cmfb_bottom_p", "[ph1_n]", "vcmo", "[ph1_n]", "cmfb_bottom_n", "ph2_n", "outn"]),
-        ("plvt", 5.0,  2.0,  ["pcas_n", "vbpc", "outn", "vbpc", "pcas_n"]),
-        ("plvt", 5.0,  2.0,  ["pcas_p", "vbpc", "outp", "vbpc", "pcas_p"]),
+        ("plvt", 5.0,  2.0,  6 * PCAS_N + ["pcas_n"]),
+        ("plvt", 5.0,  2.0,  6 * PCAS_P + ["pcas_p"]),
     ]),
     ("pmos", "vdd", [
         ("plvt", 5.0,  1.0,  TAIL),
-        ("plvt", 5.0,  1.0,  LOAD_N + LOAD_P + ["vdd"]),
+        ("plvt", 5.0,  2.0,  6 * (LOAD_N + LOAD_P) + ["vdd"]),
     ]),
     ("pair", "tail", [
         ("plvt", 63.0, 0.5,  abba(PAIR_A, PAIR_B, "tail")[:-1] + abba(PAIR_A, PAIR_B, "tail")),
