@@ -36,6 +36,9 @@ runs are design-review make targets outside it.
        floor -300.8 dBc) and the 90 degree run (``make review-r1``)
        -76.38 dBc (-57.5 dBc without the modes), with gain_fs -0.023 dB and
        clock_faults 0 in both. The start phase moved THD by 0.07 dB, met.
+       With the larger cascode branch of failure note 28 ``make filter``
+       read -89.29 dBc (-68.0 dBc without the modes), gain_fs -0.028 dB and
+       clock_faults 0, and the 90 degree run was not repeated.
    * - R2
      - Unchopped PMOS loads give 2.7 mV of output offset, sigma.
      - major
@@ -59,17 +62,20 @@ runs are design-review make targets outside it.
        corner): 2.94, 3.04 and 3.70 mV in reset (met) and 1.43, 2.19 and
        2.15 mV after release at tt, ss_cold and ff_hot (missed, listed with
        three attempts in failure note 21). The first drawing read 24 mV to
-       30 mV in reset (failure note 26).
+       30 mV in reset (failure note 26). With the larger cascode branch
+       current of failure note 28 the bench at tt read 2.81 mV in reset and
+       1.47 mV after release, and the other corners were not rerun.
    * - R4
      - At ss_cold the stack has no headroom for 0.25 V per device.
      - major
      - 0.2 V per device, 20 mV per chopper, lvt pair and switches.
-     - ota_dc bench in ``signoff run`` at every corner, rows gain_swing
-       (60 dB at 0.37 V per side) and saturation: 66.0, 67.1 and 63.6 dB,
-       margins 134, 135 and 125 mV at tt, ss_cold and ff_hot, met. The
-       full-scale run at ss_cold (second half of ``make review-r4``) with
-       the extracted lpf_int5 read thd -61.5 dBc (-62.5 dBc without the
-       modes), gain_fs -0.025 dB, power 0.345 mW and clock_faults 0.
+     - ota_dc bench at every corner, rows gain_swing (60 dB at 0.37 V per
+       side) and saturation: 65.8, 66.3 and 63.7 dB, margins 137, 131 and
+       137 mV at tt, ss_cold and ff_hot, met. The full-scale run at ss_cold
+       (second half of ``make review-r4``) with the extracted lpf_int5 read
+       thd -82.29 dBc (-69.1 dBc without the modes), gain_fs -0.037 dB,
+       power 0.440 mW and clock_faults 0. It read -61.5 dBc before the
+       larger cascode branch current of failure note 28.
    * - R5
      - The CPU budget left out fault reruns and rested on reltol 1e-3.
      - major
@@ -81,20 +87,22 @@ runs are design-review make targets outside it.
      - Each OTA also charges the downstream sampling capacitors.
      - minor
      - Settling budgeted at 45 % duty with the downstream capacitors.
-     - settling row (loop.tau_us at most 0.35 us) in ``signoff run``:
-       0.267, 0.320 and 0.211 us, met. ``make review-r6`` drives a
-       full-scale sine at 3.75 kHz, where I2 peaks, and compares I2's samples
-       with a run whose phases and tone are ten times slower. It read
-       1.58 mV at tt and 129.2 mV at ss_cold (I2 peak 0.60 V), clock_faults
-       0. At ss_cold the OTAs slew on their 2.8 uA cascode branch current
-       (failure note 28), so R6 is open and listed as review_r6_settling.
+     - settling row (loop.tau_us at most 0.35 us): 0.236, 0.281 and
+       0.183 us at tt, ss_cold and ff_hot, met. ``make review-r6`` drives a
+       full-scale sine at 3.75 kHz, where I2 peaks, and compares I2's
+       samples with a run whose phases and tone are ten times slower, with
+       the drawn lpf_int5 extracted. It read 0.320 mV at ss_cold (I2 peak
+       0.62 V) against the goal of 1.58 mV, met, and 0.514 mV at tt,
+       clock_faults 0. The OTAs slewed on a 2.8 uA cascode branch current
+       at ss_cold (129.2 mV) until the branch was raised to 8.2 uA there
+       (failure note 28).
    * - R7
      - The hold network can leave 18 degrees of phase margin.
      - minor
      - The loop bench measures transfer and hold networks.
-     - loop bench in ``signoff run`` at every corner, worst of both networks:
-       69.9, 72.6 and 68.4 degrees (common mode 76.8, 75.9 and 77.5) at tt,
-       ss_cold and ff_hot, met.
+     - loop bench at every corner, worst of both networks: 74.4, 78.4 and
+       71.6 degrees (common mode 74.5, 73.5 and 75.1) at tt, ss_cold and
+       ff_hot, met.
    * - R8
      - The termination correction contradicted the capacitor table.
      - minor
@@ -108,7 +116,7 @@ runs are design-review make targets outside it.
      - Budget at ff_hot with the corner's measured unit capacitance.
      - noise bench in ``signoff run`` prints the kT/C and OTA shares, unit
        test of one branch's kT/C. At ff_hot the estimate is 25.3 uVrms of
-       kT/C, 21.5 uVrms of OTA noise and 33.4 uVrms in all.
+       kT/C, 25.4 uVrms of OTA noise and 35.9 uVrms in all.
    * - R10
      - The offset mean from release includes the ladder's step response.
      - minor
@@ -184,8 +192,8 @@ runs are design-review make targets outside it.
      - The vcmc replica loop is a feedback amplifier that no bench checked.
      - major
      - Its loop gain and start measured at every corner.
-     - Rows vcmc_pm (78.6, 77.9 and 78.3 degrees) and vcmc_start (3.7, 2.7
-       and 4.8 mV) at tt, ss_cold and ff_hot in ``signoff run``, met.
+     - Rows vcmc_pm (83.1, 83.0 and 82.7 degrees) and vcmc_start (3.2, 2.5
+       and 4.1 mV) at tt, ss_cold and ff_hot, met.
    * - C4
      - A ready stuck low would pass in 2 ms runs.
      - minor
@@ -195,7 +203,8 @@ runs are design-review make targets outside it.
      - The power table misadded and left out the replica.
      - minor
      - Table per OTA with the replica and the 40 uA reference string.
-     - Row power at tt from the full-scale run: 0.467 mW, met.
+     - Row power at tt from the full-scale run: 0.585 mW, met (0.467 mW
+       before the larger cascode branch of failure note 28).
 
 2. Simulation rate
 ==================
@@ -379,7 +388,8 @@ as at the sign-off corners).
      - 29.8
 
 The gain_swing miss at ff and 1.7 V is listed as crossing_gain_swing, with
-three level shifts tried in failure note 27. The clock bench ran 320
+three level shifts tried in failure note 27. After the larger cascode
+branch of failure note 28 the ota_dc bench alone read 56.8 dB there. The clock bench ran 320
 periods at each crossing with no clock fault, and so did the reset bench.
 
 4. Offset over mismatch

@@ -373,8 +373,13 @@ little headroom at that crossing for 60 dB with these devices. It needs
 cascodes or loads with a lower saturation voltage, which changes every
 integrator. The case stays listed as crossing_gain_swing.
 
-28. Integrators slew at ss_cold (open)
-======================================
+The larger cascode branch of note 28 moved the row. With the loads at L 2
+and the p cascode at gm/ID 12 the ota_dc bench of ``review/crossings.toml``
+read 56.8 dB at that crossing, with 137 mV of load margin at the quiescent
+point. The same current on the old units had read 53.7 dB.
+
+28. Integrators slew at ss_cold
+==============================
 
 ``make review-r6`` compared I2's samples at 45 % duty with a run whose
 phases are ten times longer. Its first form stepped the input by 0.525 V
@@ -384,19 +389,99 @@ scaled with its clock, so both runs take the same input samples. At ss_cold
 it read 129.2 mV (I2 peak 0.60 V). The slow run stays within 5 mV of the
 ideal ladder fed the same samples, and the normal run within 1.3 mV for
 the first 24 periods, then departs from it by up to 133 mV as the signal
-grows. At tt
-the same run read 1.58 mV.
+grows. At tt the same run read 1.58 mV. Those runs held lpf_int5's
+schematic, because the settling script included it. The script now takes
+the drawn lpf_int5 extracted, as the filter benches do.
 
-The record shows why. After each transfer edge int2's outputs ramp
-linearly for about half the period at ss_cold, so the OTA slews. A folded
-cascode can drive each output with no more than its cascode branch current
-in one direction, and that current is 3.6 uA at tt and 2.8 uA at ss_cold
-(operating point of the ota_dc bench), against a 32 uA tail. Each phase
-starts with a step of the output from the charge of the downstream
+After each transfer edge int2's outputs ramped linearly for about half the
+period at ss_cold, so the OTA slewed. A folded cascode can drive each output
+with no more than its cascode branch current in one direction, and that
+current was 3.6 uA at tt and 2.8 uA at ss_cold against a 32 uA tail. Each
+phase starts with a step of the output from the charge of the downstream
 sampling capacitors, whose bottom plates return to vcmo, so the step grows
 with the signal. The full-scale run at ss_cold of R4 (thd -61.5 dBc against
--76.5 dBc at tt) shows the same weakness at 1 kHz.
+-76.5 dBc at tt) showed the same weakness at 1 kHz.
 
-The fix is a larger cascode branch current, within the 0.65 mW of the power
-row (0.467 mW at tt now), with lpf_bias's replica and the drawn lpf_int5
-following the new units. It is not made in this revision.
+The goal was set at 1.58 mV at ss_cold, the figure that tt read with the
+same run, where the full-scale THD is -76.5 dBc. The 0.01 % of I2's peak
+(60 uV) in the plan, section 6, is a budget for linear settling, and the
+difference between two transient runs also holds whatever else depends on
+the phase length.
+Two attempts were made in copies, each run with ``signoff sim
+review/review.toml settling --corner ss_cold`` and with ``signoff sim
+signoff/lpf.toml ota_dc loop noise startup --corner tt,ss_cold,ff_hot``,
+and with the ota_dc bench of ``review/crossings.toml`` at ff devices, 1.7 V
+and 70 C (note 27). The table below gives the branch current and the worst
+figure of each row over the three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - As built before
+     - Attempt 1
+     - Attempt 2 (adopted)
+   * - Branch current at tt and ss_cold, uA
+     - 3.6 and 2.8
+     - 10.8 and 8.4
+     - 9.8 and 8.2
+   * - R6 at ss_cold, mV
+     - 129.2 (schematic)
+     - 0.303 (schematic)
+     - 0.320 (extracted), 0.303 (schematic)
+   * - ota_gain, dB
+     - 68.67
+     - 66.46
+     - 68.17
+   * - gain_swing, dB
+     - 63.28
+     - 60.59
+     - 63.72
+   * - gain_swing at the crossing, dB
+     - 56.30
+     - 53.75
+     - 56.82
+   * - saturation, mV
+     - 124.8
+     - 114.5
+     - 131.3
+   * - settling, us
+     - 0.320
+     - 0.280
+     - 0.281
+   * - loop_pm and cm_pm, deg
+     - 68.4 and 75.9
+     - 72.8 and 73.1
+     - 71.6 and 73.5
+   * - noise, uVrms
+     - 33.4
+     - 36.1
+     - 35.9
+   * - vcmc_pm, deg, and vcmc_start, mV
+     - 77.9 and 4.75
+     - 83.4 and 4.51
+     - 82.7 and 4.10
+
+Attempt 1 tripled the loads and both cascodes on their units (6 a side)
+and took the sinks from 6 and 4 units a side to 8 and 6, with lpf_bias's
+replica following at half the half circuit. It stopped the slewing, but
+the load's gm/gds of 20 at L 1 cut the gain by 2.4 dB, and the gain at the
+crossing fell from 56.3 dB to 53.7 dB. Attempt 2 keeps those sinks and
+cascode counts for the n side and draws the loads as 12 units a side of
+W 5 and L 2 on vbp (gm/ID 12, gm/gds 34). The p cascode runs at gm/ID 12 as
+12 units a side, with the vbpc replica of two units at the same density, so
+its VDSAT falls by about 35 mV. The drawn lpf_int5 keeps every finger at
+the schematic's unit W.
+
+Attempt 2 was adopted. With the drawn lpf_int5 extracted, R6 read 0.320 mV
+at ss_cold (514 ppm of I2's 0.62 V peak) and 0.514 mV at tt, with no clock
+fault. The sign-off run of lpf_int5 passed, and the reset bench at tt read
+2.81 mV in reset and 1.47 mV after release (2.94 mV and 1.43 mV before).
+The power was first checked on that reset run's deck, rerun with the
+supply's charge meter saved. Over the four periods from the second after
+release it read 0.585 mW at tt, against 0.467 mW for the design before in
+the same deck, which matches the full-scale figure of that design. The
+full-scale run at tt then read power 0.585 mW (limit 0.65 mW), thd
+-89.29 dBc (-76.45 dBc before), gain_fs -0.028 dB and clock_faults 0. At
+ss_cold it read thd -82.29 dBc (-61.5 dBc before) and gain_fs -0.037 dB.
+The gain at the crossing rose by 0.5 dB only, so note 27 stays open.
