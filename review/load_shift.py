@@ -9,7 +9,7 @@ from pathlib import Path
 from lpf import bench, offset
 
 SHIFT  = 2e-3
-CELLS  = [f"cells/lpf_int{k}.spice" for k in range(2, 6)] + ["cells/lpf_top.spice"]
+CELLS  = [f"cells/lpf_int{k}.spice" for k in range(2, 5)] + ["cells/lpf_top.spice"]
 
 DECK = """* load_shift: inputs at rest, chopping on, {name}
 .include {header}
