@@ -9,7 +9,7 @@ REVIEW  := review/review.toml
 
 include gmid/gmid.mk
 
-.PHONY: all filter model bench test signoff capacitors layout picture ctrl
+.PHONY: all filter model bench test signoff capacitors layout picture ctrl datasheet
 
 all: gmid layout ctrl
 
@@ -32,6 +32,11 @@ model:
 # One bench at one corner, e.g. make bench BENCH=loop CORNER=ss_cold
 bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Tables and curves of doc/datasheet.rst, from the last sign-off run
+datasheet:
+	$(PYTHON) lpf/datasheet.py build/signoff doc
+	PYTHONPATH=. $(PYTHON) doc/plots.py build/signoff/lpf/spec doc
 
 # ---------------------------------------------------------------------------
 # Generated netlists

@@ -112,12 +112,14 @@ response below was drawn by `doc/plots.py` from the twotone runs above.
 
 ## 4. Use
 
-The project needs ngspice, Python 3 with numpy, scipy and pytest (matplotlib for `doc/plots.py`), KLayout's
-Python module (klayout), Magic and Netgen for the sign-off of the drawn
-integrator, the SKY130 kit under `$PDK_ROOT`, and the sign-off command
-`signoff`. Only a run whose
-last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item is listed in `signoff/pending`.
+The project needs ngspice (with its Icarus co-simulation library), Python 3
+with numpy, scipy and pytest (matplotlib for `doc/plots.py`), Icarus
+Verilog, Yosys and OpenROAD with the OpenROAD flow scripts at `$FLOW_HOME`
+for lpf_ctrl, KLayout's Python module (klayout), Magic and Netgen for the
+sign-off of the drawn integrator, the SKY130 kit under `$PDK_ROOT`, and the
+sign-off command `signoff`. Only a run whose last line reads SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item is listed in
+`signoff/pending`.
 
 The main job simulates the full-scale sine through the filter at the
 typical corner (about 25 minutes of one core with the extraction) and
@@ -140,3 +142,9 @@ lpf_int5 is drawn by `layout/lpf_int5.py` into `build/gds/lpf_int5.gds`
 (`make layout`) and signed off on its own in `signoff/lpf_int5.toml`, with
 DRC, LVS, a capacitance extraction and its gain row at every corner.
 `make picture` redraws `doc/lpf_int5.png` from that GDS.
+
+`make ctrl` takes lpf_ctrl through the flow's synthesis step and compiles
+its netlist with the kit's cell models into `build/ctrl/lpf_ctrl.vvp`, which
+every whole-filter run loads through ngspice's d_cosim. `make model` runs
+the real-number model's bench at one corner. After a sign-off run,
+`make datasheet` writes the datasheet's tables and draws its curves.
