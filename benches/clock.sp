@@ -49,13 +49,13 @@ rfrst    freeze_rst_source   freeze_rst_n 1k
 * ---------------------------------------------------------------------------
 xmain   clk rst_n chop_off
 +       ph1 ph1_n ph1e ph1e_n ph2 ph2_n ph2e ph2e_n
-+       cha cha_n chb chb_n reset reset_n chop_mode vdd_main vss lpf_clkgen
++       cha cha_n chb chb_n reset reset_n chop_mode ck chop vdd_main vss lpf_clkgen
 
 xfreeze clk freeze_rst_n freeze_chop_off
 +       freeze_ph1 freeze_ph1_n freeze_ph1e freeze_ph1e_n
 +       freeze_ph2 freeze_ph2_n freeze_ph2e freeze_ph2e_n
 +       freeze_cha freeze_cha_n freeze_chb freeze_chb_n
-+       freeze_reset freeze_reset_n freeze_chop_mode vdd_freeze vss lpf_clkgen
++       freeze_reset freeze_reset_n freeze_chop_mode freeze_ck freeze_chop vdd_freeze vss lpf_clkgen
 
 * ---------------------------------------------------------------------------
 * Loads
@@ -78,6 +78,10 @@ cchb_n    chb_n    0 1p
 creset    reset    0 1p
 creset_n  reset_n  0 1p
 
+* lpf_ctrl's inputs and 0.3 mm of wire
+cck       ck       0 40f
+cchop     chop     0 40f
+
 * second generator, same loads
 cfph1     freeze_ph1      0 1.5p
 cfph1_n   freeze_ph1_n    0 1.5p
@@ -93,13 +97,15 @@ cfchb     freeze_chb      0 1p
 cfchb_n   freeze_chb_n    0 1p
 cfreset   freeze_reset    0 1p
 cfreset_n freeze_reset_n  0 1p
+cfck      freeze_ck       0 40f
+cfchop    freeze_chop     0 40f
 
 .save v(clk) v(rst_n) i(vmain)
 +     v(ph1) v(ph1_n) v(ph1e) v(ph1e_n) v(ph2) v(ph2_n) v(ph2e) v(ph2e_n)
 +     v(cha) v(cha_n) v(chb) v(chb_n) v(reset) v(reset_n) v(chop_mode)
 +     v(freeze_rst_n) v(freeze_chop_off) v(freeze_ph1) v(freeze_ph2)
 +     v(freeze_cha) v(freeze_cha_n) v(freeze_chb) v(freeze_chb_n)
-+     v(freeze_reset) v(freeze_chop_mode)
++     v(freeze_reset) v(freeze_chop_mode) v(ck) v(freeze_chop)
 .tran {period/16} {1u+periods*period}
 
 .control
@@ -111,6 +117,6 @@ write clock.raw v(clk) v(rst_n) i(vmain)
 +     v(cha) v(cha_n) v(chb) v(chb_n) v(reset) v(reset_n) v(chop_mode)
 +     v(freeze_rst_n) v(freeze_chop_off) v(freeze_ph1) v(freeze_ph2)
 +     v(freeze_cha) v(freeze_cha_n) v(freeze_chb) v(freeze_chb_n)
-+     v(freeze_reset) v(freeze_chop_mode)
++     v(freeze_reset) v(freeze_chop_mode) v(ck) v(freeze_chop)
 .endc
 .end

@@ -70,6 +70,10 @@ def main():
                             threshold)
     print(f"frozen = {int(held and states == {0, 1})}")
 
+    # Buffered clk and chop_off at lpf_ctrl's inputs
+    slews = np.concatenate([phases.transitions(times, line[name], float(vdd)) for name in ("ck", "freeze_chop")])
+    print(f"ctrl_slew_ns = {slews.max() * 1e9:.3f}")
+
     # Supply current over 16 periods from the fourth clock period after release
     start = release[0] + 3 * PERIOD
     print(f"clock_ua = {phases.mean_current(times, record['i(vmain)'].real, start, start + 16 * PERIOD) * 1e6:.3f}")

@@ -80,7 +80,7 @@ Xslave  master q      q_n      s s_n clear_n clear vdd vss lpf_clkgen_latch wn={
 * Clock generator
 * ---------------------------------------------------------------------------
 .subckt lpf_clkgen clk rst_n chop_off ph1 ph1_n ph1e ph1e_n ph2 ph2_n ph2e ph2e_n
-+ cha cha_n chb chb_n reset reset_n chop_mode vdd vss
++ cha cha_n chb chb_n reset reset_n chop_mode ck chop vdd vss
 
 * inputs
 * clk passes a 5 ns RC, so that no gate switches in the simulator's long
@@ -98,7 +98,8 @@ Xrst      clear     clear_n    vdd vss  lpf_clkgen_inv wn=0.84 wp=2
 * 50 kOhm, 100 fF
 Xchop_rc  chop_off  chop_slow  vss      lpf_clkgen_rc l=54  side=7
 Xchop_b   chop_slow chop_b     vdd vss  lpf_clkgen_inv
-Xchop     chop_b    chop       vdd vss  lpf_clkgen_inv
+* also drives lpf_ctrl's chop_off input and its wire, about 40 fF, in 1 ns
+Xchop     chop_b    chop       vdd vss  lpf_clkgen_inv wn=1.68 wp=4
 
 * taps, ck delayed for the late phases and again for the other phase's turn
 * The tap inverters drive four line gates each (about 150 fF).

@@ -8,17 +8,19 @@
 * ---------------------------------------------------------------------------
 Xbias   vbp vbpc vbn vbnc vcmc vcmc vcmi vcmo vdd vss lpf_bias
 Xclock  clk rst_n chop_off ph1 ph1_n ph1e ph1e_n ph2 ph2_n ph2e ph2e_n
-+       cha cha_n chb chb_n reset reset_n chop_mode vdd vss lpf_clkgen
++       cha cha_n chb chb_n reset reset_n chop_mode ck chop vdd vss lpf_clkgen
 
 * ---------------------------------------------------------------------------
 * Control logic
 * ---------------------------------------------------------------------------
 * lpf_ctrl runs as its synthesized netlist in Icarus (make ctrl), bridged at
-* its own pins. The input bridges switch at half the supply with no band
+* its own pins. It takes clk and chop_off as lpf_clkgen has buffered them
+* (ck and chop), because the pins' edges of up to 20 ns are beyond the
+* cells' 1.5 ns slew limit. The input bridges switch at half the supply with no band
 * between, so that a slow edge never hands the cells an unknown. ready is
 * driven from the bridge and not from vdd, so the supply meter leaves out
 * the logic's current, well under 1 uA at 128 kHz.
-Actrl_in   [clk reset chop_mode chop_off] [ctrl_clk ctrl_reset ctrl_mode ctrl_pin] lpf_ctrl_in
+Actrl_in   [ck reset chop_mode chop] [ctrl_clk ctrl_reset ctrl_mode ctrl_pin] lpf_ctrl_in
 Actrl      [ctrl_clk ctrl_reset ctrl_mode ctrl_pin] [ctrl_ready] lpf_ctrl_logic
 Actrl_out  [ctrl_ready] [ready_drive] lpf_ctrl_out
 * output resistance of a small buffer, 0.2 ns into the 1 pF load
@@ -60,6 +62,8 @@ Cwire_chb      chb     vss  120f
 Cwire_chb_n    chb_n   vss  120f
 Cwire_reset    reset   vss  120f
 Cwire_reset_n  reset_n vss  120f
+Cwire_ck       ck      vss  30f
+Cwire_chop     chop    vss  30f
 Cwire_vbp      vbp     vss  60f
 Cwire_vbpc     vbpc    vss  60f
 Cwire_vbn      vbn     vss  60f

@@ -179,3 +179,24 @@ def mean_current(times, current, start, stop):
     grid = np.concatenate(([start], times[(times > start) & (times < stop)], [stop]))
     values = np.interp(grid, times, current)
     return -np.trapezoid(values, grid) / (stop - start)
+
+
+def transitions(times, values, vdd, low=0.1, high=0.9):
+    """10 % to 90 % times of every edge that crosses half of vdd, rising and
+    falling alike. A glitch that stays on one side of half vdd is no edge."""
+    times, values = np.asarray(times, float), np.asarray(values, float)
+    if times.size < 2 or times.size != values.size:
+        raise ValueError("a line needs as many values as times, two at least")
+    durations = []
+    for rising in (True, False):
+        middles = crossings(times, values, vdd / 2, rising)
+        starts = crossings(times, values, (low if rising else high) * vdd, rising)
+        ends = crossings(times, values, (high if rising else low) * vdd, rising)
+        for middle in middles:
+            before, after = starts[starts <= middle], ends[ends >= middle]
+            if before.size == 0 or after.size == 0:
+                raise ValueError(f"the edge at {middle:.6g} s starts or ends outside the record")
+            durations.append(after[0] - before[-1])
+    if not durations:
+        raise ValueError("the line has no full edge")
+    return np.array(durations)

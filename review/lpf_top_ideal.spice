@@ -43,7 +43,8 @@ Vreset_n reset_n vss PWL(0 0 {release+cross+rel_at-ramp/2} 0 {release+cross+rel_
 * ---------------------------------------------------------------------------
 * Control logic
 * ---------------------------------------------------------------------------
-* As in lpf_top, with the chopper mode held low in place of lpf_clkgen's
+* As in lpf_top, but with clk and chop_off taken at the pins and the
+* chopper mode held low, because no lpf_clkgen is here to buffer and latch them
 Vchop_mode chop_mode  vss 0
 Actrl_in   [clk reset chop_mode chop_off] [ctrl_clk ctrl_reset ctrl_mode ctrl_pin] lpf_ctrl_in
 Actrl      [ctrl_clk ctrl_reset ctrl_mode ctrl_pin] [ctrl_ready] lpf_ctrl_logic

@@ -169,3 +169,29 @@ def test_garbled_input_fails():
         phases.gaps(TIMES[::-1], ph1, ph2, VDD / 2, LIMIT)
     with pytest.raises(ValueError):
         phases.chopper_overlap(TIMES, ph1, ph1, ph1, ["x"] * TIMES.size, VDD / 2, LIMIT)
+
+
+def test_transitions_of_both_edges():
+    times = np.array([0, 1, 2, 3, 4, 5, 6], dtype=float) * 1e-9
+    values = np.array([0, 0, 1.8, 1.8, 1.8, 0, 0])
+    durations = phases.transitions(times, values, 1.8)
+    # a straight ramp over 1 ns spends 0.8 ns between 10 % and 90 %
+    assert sorted(durations) == pytest.approx([0.8e-9, 0.8e-9], abs=1e-15)
+    slow = np.array([0, 0, 0.9, 1.8, 1.8, 1.8, 0])
+    durations = phases.transitions(times, slow, 1.8)
+    assert sorted(durations) == pytest.approx([0.8e-9, 1.6e-9], abs=1e-15)
+
+
+def test_glitch_is_no_edge():
+    times = np.arange(12, dtype=float) * 1e-9
+    values = np.array([0, 0, 0.3, 0, 0, 0, 1.8, 1.8, 1.7, 1.0, 1.8, 1.8])
+    # the 0.3 V glitch is ignored, and the dip to 1.0 V still holds above half
+    assert phases.transitions(times, values, 1.8) == pytest.approx([0.8e-9], abs=1e-15)
+
+
+def test_transitions_without_an_edge_fail():
+    times = np.linspace(0, 1e-6, 11)
+    with pytest.raises(ValueError):
+        phases.transitions(times, np.full(11, 0.5), 1.8)
+    with pytest.raises(ValueError):
+        phases.transitions(times, np.zeros(10), 1.8)
