@@ -48,7 +48,9 @@ runs are design-review make targets outside it.
        0.0001 mV (limit 0.1 mV), met, with clock_faults 0 in both runs.
        Offset row over samples 1 to 6 of the 30-sample run: 0.122 mV to
        0.312 mV, met, clock_faults 0 in every sample. The 30-sample run is
-       in section 4.
+       in section 4. These runs predate the larger cascode branch of
+       failure note 28, and R2's deck then simulated lpf_int5's schematic
+       (its bench now lists the extraction). R2 was not rerun.
    * - R3
      - Outputs shorted in reset with the CMFB clamped leave the common mode
        undefined.
@@ -82,7 +84,8 @@ runs are design-review make targets outside it.
      - Faults on short benches, rate measured before the benches were
        finished, gear integration with a measured tolerance.
      - ``make review-tolerance`` and ``make review-r5``, section 2. The
-       full-scale transient runs in ``signoff run`` again.
+       full-scale transient runs in ``signoff run`` again. The rates were
+       measured before the larger cascode branch of failure note 28.
    * - R6
      - Each OTA also charges the downstream sampling capacitors.
      - minor
@@ -183,13 +186,27 @@ runs are design-review make targets outside it.
        of the full-scale sine at tt with the extraction (``make review-r5``,
        section 2) took 350 s of CPU a millisecond, against 280 s
        with the schematic in a run beside it, so Magic's netlist serves and
-       the project's own extraction was not needed.
+       the project's own extraction was not needed. With lpf_ctrl's d_cosim
+       instance in it and ``set xtrtol=7`` the same 0.2 ms took 494.9 s a
+       millisecond on a more loaded machine, and 499.4 s without d_cosim in
+       a run beside it (9243 and 9254 time points), so the logic adds no
+       measurable cost. Without ``xtrtol`` ngspice cut trtol to 1 and the
+       run took 789.6 s (18436 time points). These timings predate the
+       larger cascode branch of failure note 28, whose extraction holds
+       more fingers.
    * - C2
      - chop_off sampled separately by lpf_clkgen and lpf_ctrl.
      - major
      - lpf_clkgen brings out chop_mode, sampled by the same flip-flop edge
        as the divider.
-     - Logic bench of lpf_ctrl, not built yet.
+     - logic bench in ``signoff run`` (row logic_bench): lpf_ctrl runs
+       around the model with a stand-in of lpf_clkgen's latches. At every
+       clock edge ready must be low while the pin differs from the latched
+       mode, and at every period it must be low until the output is within
+       0.7 mV of its settled value, after reset and after each chop_off
+       change, six pulses shorter than a period and 24 periods of toggling.
+       The planted fault that leaves the count running on a mode change
+       is caught (193 early rows when run by hand on a patched copy).
    * - C3
      - The vcmc replica loop is a feedback amplifier that no bench checked.
      - major
@@ -199,8 +216,10 @@ runs are design-review make targets outside it.
    * - C4
      - A ready stuck low would pass in 2 ms runs.
      - minor
-     - twotone and fullscale last past the count.
-     - lpf_ctrl is not built yet.
+     - twotone and fullscale last past the count of 240 periods.
+     - Rows ready_twotone (every corner) and ready_fullscale (tt) hold
+       ready's rise to 239 to 241 periods after release. twotone and
+       fullscale at tt read 239.5 periods.
    * - C5
      - The power table misadded and left out the replica.
      - minor
@@ -401,7 +420,8 @@ The offset bench ran at tt over the 30 fixed-seed mismatch samples of
 ``make offset-mc``, with the extracted lpf_int5, six at a time on 8 cores
 beside two other runs. The table below gives
 the signed offsets' statistics from ``review/offset_stats.py``. Every sample
-had clock_faults 0.
+had clock_faults 0. This run predates the larger cascode branch of failure
+note 28 and lpf_ctrl.
 
 .. list-table::
    :header-rows: 1

@@ -510,3 +510,36 @@ The gain at the crossing rose by 0.5 dB only, so note 27 stays open.
 
 29. Noise budget and model weight three paths differently (open)
 =========================================================
+30. Review runs R2 and R6 simulated lpf_int5's schematic
+========================================================
+
+``review/settling.py`` and ``review/load_shift.py`` included
+``cells/lpf_int5.spice`` themselves, and their benches did not list
+lpf_int5 among their cells, so the signoff netlist held no extraction and
+ngspice took the schematic. The R2 and R6 figures recorded before this note
+came from lpf_int5's schematic, although the records said extracted. Both
+benches now list lpf_int5 and include only int1 to int4 and lpf_top
+themselves. R6 was run again with the extraction (failure note 28), and R2
+was not.
+
+31. Loop fault stopped applying after the OTA change
+====================================================
+
+The continuous-integration run after the larger cascode branch of failure
+note 28 ended SIGNOFF FAIL, because the planted fold-chopper fault's patch
+still carried the old comment line beside the fold chopper (3.6 uA) and
+no longer applied. The patch was rebuilt on the new text, with the same
+swap of cha and chb.
+
+32. lpf_ctrl took the pins' slow edges
+======================================
+
+The flow of lpf_ctrl reported two max-slew violations, 20 ns against the
+cells' 1.5 ns, at the first cells behind clk and chop_off, because lpf_top
+bridged lpf_ctrl straight to the pins, whose edges may take 20 ns. Neither
+count is in the flow's violations row. lpf_clkgen now brings out its
+buffered copies of both (ck and chop), lpf_ctrl takes those, and the chop
+buffer was doubled (W 1.68 and 4) to drive the extra 40 fF. The clock bench
+holds their 10 to 90 % edges to 1.2 ns in the row ctrl_slew, the value that
+the flow's constraints now assume. The first cut of the chop buffer read
+1.67 ns at ss_cold.
