@@ -440,8 +440,15 @@ note 28 and lpf_ctrl.
 5. Continuous integration time
 ==============================
 
-The whole continuous-integration run of this revision on a clean clone, with
-an empty HOME, took 28.6 minutes on 8 cores, with the full-scale run and the
-drawn lpf_int5's extraction in every filter run. It ended SIGNOFF OPEN on
-``signoff/lpf.toml`` and SIGNOFF PASS on ``signoff/lpf_int5.toml``, and its
-132 tests passed.
+The whole continuous-integration run of commit 70c314f on a clean clone,
+with an empty HOME, took 33.7 minutes on 8 cores and missed the 30-minute
+aim. It ended SIGNOFF OPEN on ``signoff/lpf.toml`` (release_cm, listed)
+and SIGNOFF PASS on ``signoff/lpf_int5.toml``, and its 192 tests passed.
+The run before it, with the two configurations one after the other, took
+36.4 minutes. The machine stays loaded for the whole sign-off, so the time
+follows the total CPU rather than one run. The full-scale run alone took
+29.6 minutes of it, with the larger extraction of failure note 28, the
+three twotone runs about 19 minutes each and the six offset samples 8 to
+10 minutes each. The planted faults then took 3.8 minutes. The plan's
+remedy, a netlist of lpf_int5 with its parallel fingers merged for the
+filter runs, is not built.

@@ -20,8 +20,8 @@ MARKERS = dict(zip(CORNERS, "osd"))
 SIZE    = (6, 3.4)
 DPI     = 100
 
-# fullscale record: outp outn inp inn reset cha chb charge
-FULLSCALE_COLUMNS = 8
+# fullscale record: outp outn inp inn reset cha chb charge ready
+FULLSCALE_COLUMNS = 9
 FULLSCALE_PERIODS = 384
 WINDOW            = 256
 

@@ -18,11 +18,14 @@ SOURCES = {
     "chopoff":   "transistors, lpf_int5 extracted",
     "model":     "model",
     "noise":     "estimate from .noise of the schematic OTA",
-    "logic":     "RTL and synthesized netlist in Icarus",
+    "logic":     "RTL around the model and synthesized netlist, in Icarus",
     "flow":      "OpenROAD flow of lpf_ctrl",
     "int5":      "lpf_int5 extracted",
 }
 SCHEMATIC = "schematic"
+
+# Figures whose source differs from their bench's
+FIGURES = {"twotone.gain_error_db": "model against transistors with lpf_int5 extracted"}
 
 # Configurations and their run folders under the sign-off root
 CONFIGS = (("signoff/lpf.toml", "lpf"), ("signoff/lpf_int5.toml", "lpf_int5"))
@@ -127,7 +130,8 @@ def table(root, locked):
             lines.append(f"   * - {row.get('about', row['name'])} ({row['name']})")
             lines.append(f"     - {limit(row)}")
             lines.extend(f"     - {text}" for text in columns)
-            lines.append(f"     - {SOURCES.get(bench, SCHEMATIC)}, {bench} bench")
+            source = FIGURES.get(row["figure"], SOURCES.get(bench, SCHEMATIC))
+            lines.append(f"     - {source}, {bench} bench")
     return "\n".join(lines) + "\n"
 
 

@@ -62,52 +62,40 @@ The filter's ports are listed in the table below.
 
 ## 3. Results
 
-The figures below come from the continuous-integration run of this
-revision's circuits on a clean clone (`signoff run signoff/lpf.toml` and
-`signoff run signoff/lpf_int5.toml`), with the drawn lpf_int5 extracted in
-every whole-filter run. The whole-filter benches, run one at a time with
-`signoff sim` before it, gave the same figures. Noise is an estimate from
-.noise of lpf_ota and the sampled-data budget. Rows marked open are listed
-in `signoff/pending` with their reasons, and rows of the model and the
-control logic are not built.
+The figures below come from the continuous-integration run of commit
+70c314f on a clean clone (`signoff run signoff/lpf.toml` and `signoff run
+signoff/lpf_int5.toml`). Every whole-filter bench simulates the transistors
+of every block, with the drawn lpf_int5 extracted and lpf_ctrl's synthesized
+netlist in Icarus. Noise is an estimate from .noise of lpf_ota and the
+sampled-data budget, and the dynamic range and the attenuation marked model
+come from the real-number model at the same corner. The rows of the
+specification are given in the table below, and every row of the design,
+with its source, is in the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 
-| Row | Limit | tt | ss_cold | ff_hot | State |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| gain_1k (dB) | -0.5 to 0.5 | -0.024 | -0.032 | -0.016 | met |
-| function, attenuation at 8 kHz (dB) | 35 or more | 41.17 | 41.15 | 41.17 | met |
-| thd (dBc) | -60 or less | -76.5 | | | met |
-| power (mW) | 0.65 or less | 0.467 | | | met |
-| function_tt, full-scale gain (dB) | -0.5 to 0.5 | -0.023 | | | met |
-| noise, estimate (uVrms) | 60 or less | 29.7 | 26.5 | 33.4 | met |
-| offset, worst of 6 samples (mV) | 2 or less | 0.312 (30 samples in `doc/design_review.rst`: 0.735) | | | met |
-| loop_pm (deg) | 60 or more | 69.8 | 72.6 | 68.4 | met |
-| cm_pm (deg) | 45 or more | 76.8 | 75.9 | 77.5 | met |
-| vcmc_pm, replica loop (deg) | 60 or more | 78.6 | 77.9 | 78.3 | met |
-| startup, bias ratio | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | met |
-| vcmc_start (mV) | 10 or less | 3.7 | 2.7 | 4.8 | met |
-| OTA gain, int1 network (dB) | 66 or more | 70.1 | 71.0 | 68.7 | met |
-| gain at 0.37 V per side (dB) | 60 or more | 66.0 | 67.1 | 63.3 | met |
-| settling time constant (us) | 0.35 or less | 0.267 | 0.320 | 0.211 | met |
-| non-overlap gap (ns) | 10 to 150 | 23.5 to 29.7 | 31.5 to 41.0 | 18.2 to 21.9 | met |
-| early-phase advance (ns) | 3 or more | 6.9 | 9.2 | 5.3 | met |
-| chopper break (ns) | -20 to -1 | -4.7 | -6.3 | -3.7 | met |
-| clock generator current (uA) | 10 or less | 3.6 | 3.3 | 3.9 | met |
-| switch resistance, 0.4 V to 1.3 V (kOhm) | 3 or less | 1.37 | 2.71 | 0.97 | met |
-| clock_faults, every whole-filter run and the 320-period clock bench | 0 | 0 | 0 | 0 | met |
-| reset_cm (mV) | 10 or less | 2.94 | 3.04 | 3.70 | met |
-| release_cm (mV) | 1 or less | 1.43 | 2.19 | 2.15 | open |
-| chop_test, un-chopped offset over expected | 0.9 to 1.1 | 0.998 (14.161 mV in state A and in state B) | | | met |
-| lpf_int5 gain error (%) | -0.5 to 0.5 | 0.176 | 0.140 | 0.203 | met |
+| gain_1k (dB) | -0.5 to 0.5 | -0.027 | -0.037 | -0.018 | transistors |
+| atten_8k (dB) | 35 or more | 41.18 | 41.18 | 41.18 | model |
+| function, attenuation at 8 kHz (dB) | 35 or more | 41.17 | 41.16 | 41.17 | transistors |
+| noise (uVrms) | 60 or less | 32.2 | 28.8 | 35.9 | estimate |
+| thd (dBc) | -60 or less | -89.4 | | | transistors |
+| offset, worst of 6 samples (mV) | 2 or less | 0.193 | | | transistors |
+| power (mW) | 0.65 or less | 0.585 | | | transistors |
+| function_tt, full-scale gain (dB) | -0.5 to 0.5 | -0.028 | | | transistors |
+| dr (dB) | 78 or more | 83.4 | 84.4 | 82.5 | model |
+| dr_stretch (dB) | 82 or more | 83.4 | 84.4 | 82.5 | model |
+| agreement, model against transistors at 1 kHz (dB) | 0.2 or less | 0.024 | 0.014 | 0.036 | model and transistors |
+| loop_pm (deg) | 60 or more | 74.4 | 78.4 | 71.6 | schematic |
+| cm_pm (deg) | 45 or more | 74.5 | 73.5 | 75.1 | schematic |
+| startup, bias ratio | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | schematic |
+| logic_bench, logic_reset, flow_violations | 0 | 0, 0, 0 | | | RTL, netlist and flow |
+| slack_slow, slack_fast (ns) | 0 or more | 2.995, 0.299 | | | flow |
 
-The drawn lpf_int5 is signed off on its own by `signoff run
-signoff/lpf_int5.toml` (DRC in both decks, LVS and its gain row on the
-extraction). Its first drawing held int5's outputs 25 mV to 30 mV below
-vcmo, because its current sources were drawn in other finger widths than
-the units that lpf_bias's replica copies (failure note 26). The review runs
-of `doc/design_review.rst` found two weaknesses that no sign-off row
-holds. The OTAs slew at ss_cold on their 2.8 uA cascode branch current
-(failure note 28), and at ss_cold the full-scale run read -61.5 dBc. The
-response below was drawn by `doc/plots.py` from the twotone runs above.
+Two rows of the design stay open in `signoff/pending`, each after three
+recorded attempts. release_cm reads 1.47 to 2.25 mV against 1 mV (failure
+note 21), and the OTA's gain at full swing with ff devices at 1.7 V and
+70 C reads 56.8 dB against 60 dB (failure note 27). The response below was
+drawn by `doc/plots.py` from the same run.
 
 ![Response](doc/response.png)
 
