@@ -132,9 +132,9 @@ reset and with every change of the latched mode, and it is held low
 whenever chop_off differs from the latched mode, so a tester that changes
 the pin never reads a stale ready. lpf_ctrl takes clk and chop_off as
 lpf_clkgen has buffered them, because the pins' edges may be slower than
-its cells allow, and it samples reset and the mode on the falling clk edge, half a period from their changes, and raises ready on
-the 240th falling edge, 239.5 periods after release or after the last change
-of the mode. The logic bench runs lpf_ctrl around the model with the least
+its cells allow. It samples reset and the mode on the falling clk edge,
+half a period from their changes, and raises ready on the 240th falling
+edge, 239.5 periods after release or after the last change of the mode. The logic bench runs lpf_ctrl around the model with the least
 OTA gain that the design's rows allow and a 5 mV offset at int1, and holds
 ready low until the output is within 0.7 mV (0.1 % of the full-scale peak)
 of its settled value, after reset and after every change of chop_off,
