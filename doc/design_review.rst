@@ -360,8 +360,12 @@ other. The table below gives them.
 The extraction (115 MOS and 493 devices in all, against 63 schematic
 instances) costs 1.25 times the schematic with lpf_clkgen, which CI carries,
 so Magic's netlist is simulated as it stands and no merged extraction of the
-project's own is used. The rates of the netlist left in this revision are
-those of this last table.
+project's own is used. These rates predate the larger cascode branch of
+failure note 28, whose extraction holds more fingers, and were not measured
+again for the netlist left in this revision. lpf_ctrl's d_cosim instance
+adds no measurable time (row C1). In the continuous-integration run of
+commit 70c314f the 3 ms full-scale run took 29.6 minutes of wall time on a
+loaded machine, against about 23 minutes before (section 5).
 
 3. Crossings
 ============

@@ -122,9 +122,9 @@ each, from release, the last 256 periods fitted with the ladder's modes),
 with offsets, flicker and noise off. The noise runs take four records of
 32768 periods with the input at zero, seeds 101 to 104, after 1024 periods
 of settling, and average their in-band power from 0.3 kHz to 3.4 kHz. The
-table below gives ``signoff sim signoff/lpf.toml model --corner
-tt,ss_cold,ff_hot -j 2`` of this revision, beside the noise bench's
-estimate at the same corner (``signoff sim signoff/lpf.toml noise``).
+table below gives the model bench of the continuous-integration run of
+commit 70c314f, beside the noise bench's estimate at the same corner from
+the same run.
 
 .. list-table::
    :header-rows: 1
@@ -139,32 +139,32 @@ estimate at the same corner (``signoff sim signoff/lpf.toml noise``).
      - Noise, budget
      - dr_estimate
    * - tt
-     - 70.13 dB
-     - 1.024 V
-     - -0.050 dB
-     - 41.175 dB
-     - 30.78 uVrms
-     - 84.13 dB
-     - 29.70 uVrms
-     - 84.44 dB
-   * - ss_cold
-     - 70.97 dB
-     - 1.015 V
-     - -0.049 dB
-     - 41.173 dB
-     - 27.45 uVrms
-     - 85.12 dB
-     - 26.49 uVrms
-     - 85.43 dB
-   * - ff_hot
-     - 68.67 dB
-     - 0.997 V
-     - -0.053 dB
-     - 41.179 dB
-     - 34.58 uVrms
-     - 83.11 dB
+     - 69.29 dB
+     - 1.023 V
+     - -0.052 dB
+     - 41.177 dB
      - 33.40 uVrms
      - 83.42 dB
+     - 32.21 uVrms
+     - 83.73 dB
+   * - ss_cold
+     - 69.67 dB
+     - 1.023 V
+     - -0.051 dB
+     - 41.176 dB
+     - 29.89 uVrms
+     - 84.38 dB
+     - 28.81 uVrms
+     - 84.70 dB
+   * - ff_hot
+     - 68.18 dB
+     - 1.001 V
+     - -0.054 dB
+     - 41.181 dB
+     - 37.23 uVrms
+     - 82.47 dB
+     - 35.94 uVrms
+     - 82.78 dB
 
 The model reads 3 % to 4 % more noise than the budget. Failure note 29
 gives the paths that the two treat differently. ``make review-r8`` holds the
