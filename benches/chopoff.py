@@ -3,21 +3,19 @@
 # chopoff.py   Production test pin with a known offset at int1
 # ---------------------------------------------------------------------------
 import os
-import re
 from pathlib import Path
 
 import numpy as np
 
-from lpf import bench, ladder, spectrum
+from lpf import bench, ladder, netlist, spectrum
 
 KNOWN   = 5e-3               # V, in series with int1's OTA input
 LENGTH  = 0.5e-3
-CELLS   = [f"cells/lpf_int{k}.spice" for k in range(2, 5)] + ["cells/lpf_top.spice"]
+CELLS   = ["cells/lpf_top.spice"]
 
 DECK = """* chopoff: chop_off asserted in chopper state {state}
 .include {header}
 .include {netlist}
-.include {int1}
 {includes}
 .include {root}/benches/harness.spice
 .param release = {{8.5*period}}
@@ -42,21 +40,20 @@ wrdata chopoff_{state}.dat v(outp) v(outn) v(xfilter.cha) v(xfilter.chb) v(xfilt
 
 
 def test_copy(folder):
-    """lpf_int1 with a known offset in series with its OTA's inp pin."""
-    text = Path("cells/lpf_int1.spice").read_text()
-    changed, count = re.subn(r"(?m)^Xota(\s+)sumn ", r"Xota\1sumn_test ", text)
-    if count != 1:
-        raise bench.BenchError("lpf_int1 has no single 'Xota sumn' line to insert the known offset")
-    changed = changed.replace(".ends lpf_int1", f"Vknown sumn_test sumn DC {KNOWN}\n.ends lpf_int1")
-    path = folder / "lpf_int1_offset.spice"
-    path.write_text(changed)
+    """The run's netlist with a known offset in series with lpf_int1's OTA input.
+    Its extraction is flat: the input chopper's two switches join sumn to the pair's gates."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    text = netlist.rename_nodes(text, "lpf_int1", lambda nodes: {"xota_gate_a", "xota_gate_b"} & set(nodes),
+                                "sumn", "sumn_test", 2)
+    path = folder / "netlist_offset.spice"
+    path.write_text(netlist.add_line(text, "lpf_int1", f"Vknown sumn_test sumn DC {KNOWN}"))
     return path
 
 
-def run(folder, state, assert_periods, int1):
+def run(folder, state, assert_periods, copy):
     deck = folder / f"chopoff_{state}.sp"
-    deck.write_text(DECK.format(state=state, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                int1=int1, includes=bench.includes(CELLS, folder),
+    deck.write_text(DECK.format(state=state, header=os.environ["SIGNOFF_HEADER"], netlist=copy,
+                                includes=bench.includes(CELLS, folder),
                                 root=Path.cwd(), assert_periods=assert_periods, length=LENGTH))
     bench.ngspice(deck)
     return bench.read_wrdata(folder / f"chopoff_{state}.dat", 6)
@@ -64,7 +61,7 @@ def run(folder, state, assert_periods, int1):
 
 def main():
     folder = bench.run_folder()
-    int1 = test_copy(folder)
+    copy = test_copy(folder)
     coefficients = bench.netlist_coefficients(folder)
     expected = ladder.offset_gain(coefficients, 1) * KNOWN
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -72,7 +69,7 @@ def main():
     modes = bench.mode_list(coefficients)
     ratios, frozen, faults = [], 1, 0
     for state, assert_periods in (("a", 0.5), ("b", 1.5)):
-        times, columns = run(folder, state, assert_periods, int1)
+        times, columns = run(folder, state, assert_periods, copy)
         faults += bench.clock_faults(times, columns[:, 4], columns[:, 2], columns[:, 3], chop_off=columns[:, 5])
         settle = bench.RELEASE + (assert_periods + 2) * bench.PERIOD
         after = times >= settle

@@ -6,7 +6,7 @@ import argparse
 
 import numpy as np
 
-from lpf import bench, ladder, spectrum
+from lpf import bench, ladder, spectrum, timing
 
 TONE      = 1000.0
 AMPLITUDE = 0.7
@@ -48,6 +48,7 @@ def main():
     print(f"thd_floor_db = {spectrum.thd_db(ideal, ladder.CLOCK, TONE, modes=modes):.3f}")
     print(f"thd_plain_db = {spectrum.thd_db(output, ladder.CLOCK, TONE):.3f}")
     print(f"ready_periods = {bench.ready_periods(times, columns[:, 8]):.3f}")
+    timing.print_timing(times, columns[:, 0] - columns[:, 1], bench.RELEASE, bench.PERIOD, WINDOW)
 
 
 if __name__ == "__main__":

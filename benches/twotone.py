@@ -2,11 +2,12 @@
 # ---------------------------------------------------------------------------
 # twotone.py   Passband gain and stopband attenuation, transistors and model
 # ---------------------------------------------------------------------------
+import argparse
 import os
 
 import numpy as np
 
-from lpf import bench, ladder, model, spectrum
+from lpf import bench, ladder, model, spectrum, timing
 
 PERIODS = 256
 WINDOW  = 256
@@ -17,6 +18,7 @@ DECK = """* twotone: 1 kHz and 8 kHz small signals together, 2 ms from release
 .include {header}
 .include {netlist}
 {includes}
+{overrides}
 .param release   = {{8.5*period}}
 .param amplitude = 0.05
 .param length    = 2m
@@ -41,17 +43,25 @@ wrdata twotone.dat v(outp) v(outn) v(inp) v(inn) v(xfilter.reset) v(xfilter.cha)
 """
 
 
-def transistors(folder):
+def transistors(folder, common, duty):
+    # A .param given again later in the deck replaces the harness's value
+    overrides = "\n".join(f".param {name} = {value}" for name, value in (("common", common), ("duty", duty))
+                          if value is not None)
     deck = folder / "twotone.sp"
     deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                includes=bench.includes(CELLS, folder)))
+                                includes=bench.includes(CELLS, folder), overrides=overrides))
     bench.ngspice(deck)
     return bench.read_wrdata(folder / "twotone.dat", 8)
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--common", type=float, help="V, input common mode instead of the harness's")
+    parser.add_argument("--duty", type=float, help="clock duty instead of the harness's")
+    arguments = parser.parse_args()
+
     folder = bench.run_folder()
-    times, columns = transistors(folder)
+    times, columns = transistors(folder, arguments.common, arguments.duty)
     print(f"clock_faults = {bench.clock_faults(times, *columns[:, 4:7].T)}")
     samples = bench.ladder_samples(times, columns, PERIODS)
     output = samples[-WINDOW:, 0] - samples[-WINDOW:, 1]
@@ -66,6 +76,8 @@ def main():
     print(f"gain_1k_db = {gain:.4f}")
     print(f"atten_8k_db = {stop:.3f}")
     print(f"ready_periods = {bench.ready_periods(times, columns[:, 7]):.3f}")
+    timing.print_timing(times, columns[:, 0] - columns[:, 1], bench.RELEASE, bench.PERIOD, WINDOW,
+                        duty=arguments.duty or bench.DUTY)
 
     # The model at this corner, from lpf_ota run open loop here
     modelled = model.gain_1k_db(folder)

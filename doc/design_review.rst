@@ -7,7 +7,8 @@ Design review of imari-lowpass
 
 The plan was reviewed before any design work, and a second reading of the
 plan and the specification added two cases (S1 and S2). The review of the
-first landing added L1 to L3, and the review of the changed plan C1 to C5. The table below gives
+first landing added L1 to L3, the review of the changed plan C1 to C5,
+and the review of the plan beyond the specification W1 to W4. The table below gives
 each failing case, its severity, the fix and the test or run that covers it,
 with the result of that run in this revision. A run named ``signoff run`` is
 the continuous-integration run of ``signoff/lpf.toml``; ``make review-rN``
@@ -226,6 +227,42 @@ runs are design-review make targets outside it.
      - Table per OTA with the replica and the 40 uA reference string.
      - Row power at tt from the full-scale run: 0.585 mW, met (0.467 mW
        before the larger cascode branch of failure note 28).
+   * - W1
+     - With rst_n high across the fall of a power-down pin, the clock
+       generator would release reset on its first clock edge, while the
+       bias and the references still restart (the reference string alone
+       needs about 100 us).
+     - major
+     - Reset held after every power-down until a bias-good signal from
+       lpf_bias, its delay made in the analog domain, and the pin filtered
+       by an RC low-pass.
+     - Not built in this revision. The wake run at ss_cold and 256 kHz
+       belongs to the power-down mode, which is not designed yet.
+   * - W2
+     - A power goal of 0.50 mW cannot be reached by the reference string
+       alone, because the filter draws about 280 uA without it.
+     - major
+     - Goal of 0.52 mW with the string at full current only in reset and
+       through the wake. The OTAs keep their current.
+     - Not built in this revision. The row power at tt (0.65 mW) stays met
+       in ``signoff run``, and the string's current is unchanged.
+   * - W3
+     - The CI budget was smaller than its own figures, and a wake counter of
+       clocked transistors would add 20 % to 35 % to every filter run.
+     - major
+     - CI at 25 minutes or less after the run-cost and drawing work,
+       judged by a timed clean-clone run. No clocked wake counter.
+     - Timed clean-clone run recorded in section 5 with its three longest
+       runs.
+   * - W4
+     - Through d_cosim lpf_ctrl's cells draw nothing from vdd, so a standby
+       row and a current table would miss its leakage.
+     - minor
+     - Standby runs simulate lpf_ctrl's netlist as the kit's standard-cell
+       transistors.
+     - Not built in this revision. No standby row or current table exists
+       yet, and the datasheet's power figures say that lpf_ctrl's share is
+       not in them.
 
 2. Simulation rate
 ==================

@@ -29,6 +29,10 @@ WINDOW            = 256
 MODEL_STEP = 250.0
 MODEL_EDGE = 20000.0
 
+# passband detail, every multiple of 100 Hz up to the edge
+DETAIL_STEP = 100.0
+DETAIL_EDGE = 3400.0
+
 
 # ---------------------------------------------------------------------------
 # Frequency response
@@ -53,6 +57,31 @@ def response(spec, output):
     axis.legend(loc="lower left", fontsize=8)
     figure.tight_layout()
     figure.savefig(output / "response.png")
+
+
+def passband(spec, output):
+    figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
+    with tempfile.TemporaryDirectory() as folder:
+        for corner in CORNERS:
+            run = spec / f"model/{corner}"
+            parameters = model.read_parameters(run / "model.parameters")
+            frequencies, gains = model.passband(Path(folder), parameters, bench.netlist_coefficients(run),
+                                                step=DETAIL_STEP, edge=DETAIL_EDGE)
+            axis.plot(frequencies / 1e3, gains, lw=1, label=f"model, {corner}")
+    for corner in CORNERS:
+        found = datasheet.printed(spec / f"twotone/{corner}/command.log")
+        axis.plot([1.0], [found["gain_1k_db"]], MARKERS[corner], color="black", fillstyle="none",
+                  label=f"transistors, twotone, {corner}")
+    full_scale = datasheet.values(spec / "values.csv")["function_tt"]["tt"]
+    axis.plot([1.0], [full_scale], "x", color="black", label="transistors, full scale, tt")
+    axis.set_xlabel("frequency (kHz)")
+    axis.set_ylabel("gain (dB)")
+    axis.set_xlim(0, DETAIL_EDGE / 1e3)
+    axis.set_ylim(-0.5, 0.5)
+    axis.grid(True, alpha=0.3)
+    axis.legend(loc="lower left", fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(output / "passband.png")
 
 
 # ---------------------------------------------------------------------------
@@ -113,6 +142,7 @@ def main():
     arguments = parser.parse_args()
     spec, output = Path(arguments.spec), Path(arguments.output)
     response(spec, output)
+    passband(spec, output)
     spectrum(spec, output)
     noise(spec, output)
 

@@ -15,6 +15,7 @@ from lpf import clocks, ladder, netlist, ready
 PERIOD  = 1 / ladder.CLOCK
 RELEASE = 8.5 * PERIOD
 AHEAD   = PERIOD / 16
+DUTY    = 0.5              # clk duty of benches/harness.spice
 
 
 class BenchError(RuntimeError):

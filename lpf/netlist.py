@@ -191,3 +191,33 @@ def _across(instances, node, wanted):
     if len(found) != 1:
         raise NetlistError(f"node {node} reaches {sorted(found) or 'nothing'} through its switches, expected one")
     return found.pop()
+
+
+# ---------------------------------------------------------------------------
+# Edits of one subcircuit for test copies
+# ---------------------------------------------------------------------------
+def rename_nodes(text, cell, select, old, new, count):
+    """The netlist with node `old` renamed `new` on the devices of `cell`
+    whose four nodes `select` accepts: `count` of them, or one or more for None."""
+    match = re.search(rf"(?ms)^\.subckt\s+{cell}\s.*?^\.ends\b[^\n]*", text)
+    if not match:
+        raise NetlistError(f"the netlist holds no subcircuit {cell}")
+    lines, found = [], 0
+    for line in match[0].splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "xX" and old in words[1:5] and select(words[1:5]):
+            words[1:5] = [new if node == old else node for node in words[1:5]]
+            line = " ".join(words)
+            found += 1
+        lines.append(line)
+    if found != count and not (count is None and found):
+        raise NetlistError(f"{cell} has {found} devices to rename {old} on, expected {count or 'one or more'}")
+    return text[:match.start()] + "\n".join(lines) + text[match.end():]
+
+
+def add_line(text, cell, line):
+    """The netlist with `line` added at the end of subcircuit `cell`."""
+    changed, found = re.subn(rf"(?m)^\.ends\s+{cell}\b", f"{line}\n.ends {cell}", text)
+    if found != 1:
+        raise NetlistError(f"the netlist has {found} ends of {cell}, expected one")
+    return changed

@@ -3,19 +3,16 @@
 # load_shift.py   Output offset with 2 mV on one int1 PMOS load
 # ---------------------------------------------------------------------------
 import os
-import re
 from pathlib import Path
 
-from lpf import bench, offset
+from lpf import bench, netlist, offset
 
 SHIFT  = 2e-3
-CELLS  = [f"cells/lpf_int{k}.spice" for k in range(2, 5)] + ["cells/lpf_top.spice"]
+CELLS  = ["cells/lpf_top.spice"]
 
 DECK = """* load_shift: inputs at rest, chopping on, {name}
 .include {header}
 .include {netlist}
-.include {ota}
-.include {int1}
 {includes}
 .include {root}/benches/harness.spice
 .param release = {{8.5*period}}
@@ -38,28 +35,21 @@ wrdata {name}.dat v(outp) v(outn) v(xfilter.reset) v(xfilter.cha) v(xfilter.chb)
 """
 
 
-def copies(folder, shift):
-    """lpf_ota as lpf_ota_shifted with shift in series with one load's gate,
-    and lpf_int1 using it."""
-    ota = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    ota = re.search(r"(?ms)^\.subckt lpf_ota .*?^\.ends\b[^\n]*", ota)[0]
-    ota, count = re.subn(r"(?m)^(XMload_n\s+\S+\s+)vbp\b", r"\1vbp_shifted", ota)
-    if count != 1:
-        raise bench.BenchError("lpf_ota has no single XMload_n on vbp")
-    ota = ota.replace(".subckt lpf_ota ", ".subckt lpf_ota_shifted ", 1).replace(".ends", f"Vshift vbp_shifted vbp DC {shift}\n.ends", 1)
-    int1, count = re.subn(r"\blpf_ota$", "lpf_ota_shifted", Path("cells/lpf_int1.spice").read_text(), flags=re.M)
-    if count != 1:
-        raise bench.BenchError("lpf_int1 has no single lpf_ota instance")
-    (folder / "ota_shifted.spice").write_text(ota + "\n")
-    (folder / "int1_shifted.spice").write_text(int1)
-    return folder / "ota_shifted.spice", folder / "int1_shifted.spice"
+def shifted_copy(folder, name, shift):
+    """The run's netlist with `shift` in series with the gate of lpf_int1's
+    load_n fingers, which its flat extraction names by the OTA's nets."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    text = netlist.rename_nodes(text, "lpf_int1", lambda nodes: nodes[1] == "vbp" and "xota_load_n" in (nodes[0], nodes[2]),
+                                "vbp", "vbp_shifted", None)
+    path = folder / f"netlist_{name}.spice"
+    path.write_text(netlist.add_line(text, "lpf_int1", f"Vshift vbp_shifted vbp DC {shift}"))
+    return path
 
 
 def run(folder, name, shift):
-    ota, int1 = copies(folder, shift)
     deck = folder / f"{name}.sp"
-    deck.write_text(DECK.format(name=name, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                ota=ota, int1=int1, includes=bench.includes(CELLS, folder),
+    deck.write_text(DECK.format(name=name, header=os.environ["SIGNOFF_HEADER"], netlist=shifted_copy(folder, name, shift),
+                                includes=bench.includes(CELLS, folder),
                                 root=Path.cwd()))
     bench.ngspice(deck)
     times, columns = bench.read_wrdata(folder / f"{name}.dat", 5)
