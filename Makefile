@@ -45,19 +45,22 @@ capacitors:
 	PYTHONPATH=. $(PYTHON) -m lpf.capacitors
 
 # ---------------------------------------------------------------------------
-# Layout of lpf_int5
+# Layout of the integrators
 # ---------------------------------------------------------------------------
 # KLayout's Python module comes with the EDA tools' interpreter.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+INTEGRATORS   := lpf_int1 lpf_int2 lpf_int3 lpf_int4 lpf_int5
 
-layout: build/gds/lpf_int5.gds
+layout: $(INTEGRATORS:%=build/gds/%.gds) $(INTEGRATORS:%=build/lef/%.lef)
 
-build/gds/lpf_int5.gds: layout/lpf_int5.py
-	$(LAYOUT_PYTHON) layout/lpf_int5.py $@
+# One run draws an integrator and writes its LEF
+build/gds/lpf_int%.gds build/lef/lpf_int%.lef: layout/lpf_int.py cells/lpf_int%.spice cells/lpf_caps%.spice
+	$(LAYOUT_PYTHON) layout/lpf_int.py lpf_int$* build/gds/lpf_int$*.gds build/lef/lpf_int$*.lef
 
-# The committed picture doc/lpf_int5.png is made here
-picture: build/gds/lpf_int5.gds
-	$(LAYOUT_PYTHON) layout/picture.py $< doc/lpf_int5.png
+# The committed pictures doc/integrators.png and doc/lpf_int5.png are made here
+picture: $(INTEGRATORS:%=build/gds/%.gds)
+	$(LAYOUT_PYTHON) layout/picture.py $^ doc/integrators.png
+	$(LAYOUT_PYTHON) layout/picture.py build/gds/lpf_int5.gds doc/lpf_int5.png
 
 # ---------------------------------------------------------------------------
 # lpf_ctrl for the filter runs

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# lpf_int5.py   Layout of the fifth integrator
+# lpf_int.py   Layout and LEF of the five integrators
 # ---------------------------------------------------------------------------
 import argparse
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
@@ -44,15 +45,24 @@ UNIT        = 15.65          # capm side of one sky130_fd_pr__cap_mim_m3_1
 PLATE       = 0.20           # met3 bottom plate beyond capm
 PLATE_FOOT  = 1.00           # plate below capm, for the bottom-plate via
 UNIT_PITCH  = 17.30          # 1.2 um between bottom plates
-COLUMNS     = 16
-ROWS        = 19
-BRANCH_ROWS = range(7, 12)   # from4, self and sense units
 MIM_TRACK   = 0.50
 MIM_PITCH   = 1.00
 TAB         = 0.50
 TOP_TAB_X   = 7.825          # top-plate tab, from the unit's left edge
 FOOT_TAB_X  = 2.00           # bottom-plate tab
 CHANNEL_TOP = 1.60           # capm bottom to the first track
+PIN         = 1.00           # port pin, bottom of each port's spine
+
+# Units across and up, before the dummy ring. Every array has its own units
+# plus the CMFB's, and lpf_int2's 606 leave one mirrored pair of dummies.
+GRID = {
+    "lpf_int1": (32, 19),
+    "lpf_int2": (32, 19),
+    "lpf_int3": (26, 20),
+    "lpf_int4": (20, 23),
+    "lpf_int5": (16, 19),
+}
+CELLS = Path(__file__).resolve().parent.parent / "cells"
 
 # ---------------------------------------------------------------------------
 # Rows of transistors, bottom to top
@@ -80,71 +90,143 @@ def abba(first, second, end):
     return first + second + second + first + [end]
 
 
-ROW_ISLANDS = [
-    ("nmos", "vss", [
-        ("nlvt", 3.0,  4.0,  4 * (SINK_N + SINK_P) + ["vss"]),
-        ("nlvt", 3.0,  4.0,  3 * (CMC_N + CMC_P) + ["vss"]),
-        ("nstd", 5.0,  2.0,  3 * NCAS_N + ["ncas_n"]),
-        ("nstd", 5.0,  2.0,  3 * NCAS_P + ["ncas_p"]),
-    ]),
-    ("nmos", "vss", [
+def abba_pair():
+    return abba(PAIR_A, PAIR_B, "tail")[:-1] + abba(PAIR_A, PAIR_B, "tail")
+
+
+CURRENT_ROW = ("nmos", "vss", [
+    ("nlvt", 3.0,  4.0,  4 * (SINK_N + SINK_P) + ["vss"]),
+    ("nlvt", 3.0,  4.0,  3 * (CMC_N + CMC_P) + ["vss"]),
+    ("nstd", 5.0,  2.0,  3 * NCAS_N + ["ncas_n"]),
+    ("nstd", 5.0,  2.0,  3 * NCAS_P + ["ncas_p"]),
+])
+TAIL_ROW = ("pmos", "vdd", [
+    ("plvt", 5.0,  1.0,  TAIL),
+    ("plvt", 5.0,  2.0,  6 * (LOAD_N + LOAD_P) + ["vdd"]),
+])
+PAIR_ROW = ("pair", "tail", [
+    ("plvt", 63.0, 0.5,  abba_pair()),
+])
+
+
+def switch_rows(block):
+    """The n and p switch rows: choppers, branches, reset and CMFB."""
+    bottoms_n, bottoms_p, tops = [], [], []
+    for branch in block.branches:
+        source_p, source_n = branch["source"]
+        sample, transfer = branch["sample"], branch["transfer"]
+        low = f"{branch['name']}_bottom_p", f"{branch['name']}_bottom_n"
+        if branch["short"]:
+            middle = [low[0], f"[{transfer}]", low[1]]
+        else:
+            middle = [low[0], f"[{transfer}]", "vcmo", f"[{transfer}]", low[1]]
+        bottoms_n.append(("nlvt", 2.0, 0.15, [source_p, sample] + middle + [sample, source_n]))
+        middle_p = [net if not net.startswith("[") else f"[{transfer}_n]" for net in middle]
+        bottoms_p.append(("plvt", 6.0, 0.35, [source_p, f"{sample}_n"] + middle_p + [f"{sample}_n", source_n]))
+        top = f"{branch['name']}_top_p", f"{branch['name']}_top_n"
+        dump, reset = branch["dump"], branch["reset"]
+        tops.append(("nlvt", 2.0, 0.15, ["sump", dump, top[0], f"[{reset}]", "vcmi", f"[{reset}]", top[1], dump, "sumn"]))
+
+    share, refresh = block.share, block.refresh
+    switches_n = ("nmos", "vss", [
         ("nlvt", 1.0,  0.15, ["gate_a", "cha", "sumn", "[chb]", "gate_b", "cha", "sump", "[chb]", "gate_a"]),
         ("nlvt", 2.0,  0.15, ["ncas_n", "cha", "fold_n", "[chb]", "ncas_p", "cha", "fold_p", "[chb]", "ncas_n"]),
-        ("nlvt", 2.0,  0.15, ["i4p", "ph2", "from4_bottom_p", "[ph1]", "vcmo", "[ph1]", "from4_bottom_n", "ph2", "i4n"]),
-        ("nlvt", 2.0,  0.15, ["outn", "ph2", "self_bottom_p", "[ph1]", "vcmo", "[ph1]", "self_bottom_n", "ph2", "outp"]),
-        ("nlvt", 2.0,  0.15, ["sump", "ph1e", "from4_top_p", "[ph2e]", "vcmi", "[ph2e]", "from4_top_n", "ph1e", "sumn"]),
-        ("nlvt", 2.0,  0.15, ["sump", "ph1e", "self_top_p", "[ph2e]", "vcmi", "[ph2e]", "self_top_n", "ph1e", "sumn"]),
+        *bottoms_n,
+        *tops,
         ("nlvt", 2.0,  0.15, ["sump", "reset", "vcmi", "reset", "sumn"]),
         ("nlvt", 2.0,  0.15, ["outp", "reset", "outn"]),
-        ("nlvt", 2.0,  0.15, ["outp", "ph2", "cmfb_bottom_p", "[ph1]", "vcmo", "[ph1]", "cmfb_bottom_n", "ph2", "outn"]),
-        ("nlvt", 2.0,  0.15, ["cmc", "ph2", "cmfb_top_p", "[ph1]", "vcmc", "[ph1]", "cmfb_top_n", "ph2", "cmc"]),
-    ]),
-    ("pmos", "vdd", [
+        ("nlvt", 2.0,  0.15, ["outp", share, "cmfb_bottom_p", f"[{refresh}]", "vcmo", f"[{refresh}]", "cmfb_bottom_n", share, "outn"]),
+        ("nlvt", 2.0,  0.15, ["cmc", share, "cmfb_top_p", f"[{refresh}]", "vcmc", f"[{refresh}]", "cmfb_top_n", share, "cmc"]),
+    ])
+    switches_p = ("pmos", "vdd", [
         ("plvt", 4.0,  0.35, ["pcas_n", "cha_n", "load_n", "[chb_n]", "pcas_p", "cha_n", "load_p", "[chb_n]", "pcas_n"]),
-        ("plvt", 6.0,  0.35, ["i4p", "ph2_n", "from4_bottom_p", "[ph1_n]", "vcmo", "[ph1_n]", "from4_bottom_n", "ph2_n", "i4n"]),
-        ("plvt", 6.0,  0.35, ["outn", "ph2_n", "self_bottom_p", "[ph1_n]", "vcmo", "[ph1_n]", "self_bottom_n", "ph2_n", "outp"]),
+        *bottoms_p,
         ("plvt", 6.0,  0.35, ["outp", "reset_n", "outn"]),
-        ("plvt", 6.0,  0.35, ["outp", "ph2_n", "cmfb_bottom_p", "[ph1_n]", "vcmo", "[ph1_n]", "cmfb_bottom_n", "ph2_n", "outn"]),
+        ("plvt", 6.0,  0.35, ["outp", f"{share}_n", "cmfb_bottom_p", f"[{refresh}_n]", "vcmo", f"[{refresh}_n]", "cmfb_bottom_n", f"{share}_n", "outn"]),
         ("plvt", 5.0,  2.0,  6 * PCAS_N + ["pcas_n"]),
         ("plvt", 5.0,  2.0,  6 * PCAS_P + ["pcas_p"]),
-    ]),
-    ("pmos", "vdd", [
-        ("plvt", 5.0,  1.0,  TAIL),
-        ("plvt", 5.0,  2.0,  6 * (LOAD_N + LOAD_P) + ["vdd"]),
-    ]),
-    ("pair", "tail", [
-        ("plvt", 63.0, 0.5,  abba(PAIR_A, PAIR_B, "tail")[:-1] + abba(PAIR_A, PAIR_B, "tail")),
-    ]),
-]
+    ])
+    return [CURRENT_ROW, switches_n, switches_p, TAIL_ROW, PAIR_ROW]
 
-PORTS = ["i4p", "i4n", "outp", "outn", "vcmi", "vcmo", "vbp", "vbpc", "vbn", "vbnc", "vcmc",
-         "ph1", "ph1_n", "ph1e", "ph1e_n", "ph2", "ph2_n", "ph2e", "ph2e_n",
-         "cha", "cha_n", "chb", "chb_n", "reset", "reset_n", "vdd", "vss"]
 
 # ---------------------------------------------------------------------------
-# Capacitor nets
+# Integrator from its netlists
 # ---------------------------------------------------------------------------
-# Array name: (top-plate net, bottom-plate net). The CMFB's units sit in the
-# array too, so that every unit sees the same neighbours.
-ARRAYS = {
-    "integrate_p": ("sump", "outp"),                   "integrate_n": ("sumn", "outn"),
-    "from4_p":     ("from4_top_p", "from4_bottom_p"),  "from4_n":     ("from4_top_n", "from4_bottom_n"),
-    "self_p":      ("self_top_p", "self_bottom_p"),    "self_n":      ("self_top_n", "self_bottom_n"),
-    "sense_p":     ("cmc", "outp"),                    "sense_n":     ("cmc", "outn"),
-    "switch_p":    ("cmfb_top_p", "cmfb_bottom_p"),    "switch_n":    ("cmfb_top_n", "cmfb_bottom_n"),
-}
+def statements(path):
+    """Cards of a SPICE file as word lists, continuations joined."""
+    cards = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and cards:
+            cards[-1] += line[1:].split()
+        elif line.strip() and not line.startswith("*"):
+            cards.append(line.split())
+    return cards
 
 
-# Top plates and summing nodes rest near vcmi. Their spines and tracks are
-# kept together behind a vss spine or track, because a switched bottom plate
-# beside them over hundreds of um couples enough charge to move the gain.
-QUIET = {top for top, _ in ARRAYS.values()} | {"sump", "sumn"}
+class Block:
+    """Ports, branches, phases and unit counts of lpf_intK."""
 
+    def __init__(self, name):
+        self.name = name
+        self.columns, self.rows = GRID[name]
+        cards = {card[0]: card for card in statements(CELLS / f"{name}.spice")}
+        self.ports = cards[".subckt"][2:]
+        cmfb = cards["Xcmfb"]
+        self.refresh, self.share = cmfb[6], cmfb[8]
 
-def shielded(nets):
-    """Switched nets first, then vss, then the quiet nets."""
-    nets = set(nets)
-    return sorted(nets - QUIET - {"vss"}) + ["vss"] * ("vss" in nets) + sorted(nets & QUIET)
+        # Unit counts a side, by the array subcircuit's own port names
+        caps = cards["Xcaps"]
+        array_cards = statements(CELLS / f"{caps[-1]}.spice")
+        inner = next(card for card in array_cards if card[0].lower() == ".subckt")[2:]
+        if len(inner) != len(caps) - 2:
+            raise ValueError(f"{name}'s Xcaps has {len(caps) - 2} nets, {caps[-1]} {len(inner)} ports")
+        outer = dict(zip(inner, caps[1:-1]))
+        tops = Counter(card[1] for card in array_cards if card[0].upper().startswith("XC"))
+        self.units = {port[:-6]: tops[port] for port in inner if port.endswith("_top_p")}
+        if any(tops[port] != tops[port[:-1] + "n"] for port in inner if port.endswith("_top_p")):
+            raise ValueError(f"{caps[-1]} has arrays with unequal sides")
+
+        # Branches in netlist order, each traced through its switches
+        self.branches = []
+        for array in self.units:
+            if array == "integrate":
+                continue
+            if outer[f"{array}_top_p"] != f"{array}_top_p":
+                raise ValueError(f"{name} wires {array}'s top plate to {outer[f'{array}_top_p']}")
+            short = f"X{array}_short" in cards
+            self.branches.append({
+                "name":     array,
+                "source":   (cards[f"X{array}_sample_p"][1], cards[f"X{array}_sample_n"][1]),
+                "sample":   cards[f"X{array}_sample_p"][3],
+                "transfer": cards[f"X{array}_short" if short else f"X{array}_return_p"][3],
+                "short":    short,
+                "reset":    cards[f"XM{array}_reset_p"][2],
+                "dump":     cards[f"XM{array}_dump_p"][2],
+            })
+
+        # Array name: (top-plate net, bottom-plate net). The CMFB's units
+        # sit in the array too, so that every unit sees the same neighbours.
+        self.arrays = {"integrate_p": ("sump", "outp"), "integrate_n": ("sumn", "outn")}
+        for branch in self.branches:
+            for side in "pn":
+                self.arrays[f"{branch['name']}_{side}"] = (f"{branch['name']}_top_{side}", f"{branch['name']}_bottom_{side}")
+        self.arrays.update({
+            "sense_p":  ("cmc", "outp"),               "sense_n":  ("cmc", "outn"),
+            "switch_p": ("cmfb_top_p", "cmfb_bottom_p"), "switch_n": ("cmfb_top_n", "cmfb_bottom_n"),
+            "dummy":    ("vss", "vss"),
+        })
+
+        # Top plates and summing nodes rest near vcmi. Their spines and
+        # tracks are kept together behind a vss spine or track, because a
+        # switched bottom plate beside them over hundreds of um couples
+        # enough charge to move the gain.
+        self.quiet = {top for key, (top, _) in self.arrays.items() if key != "dummy"} | {"sump", "sumn"}
+        self.islands = switch_rows(self)
+
+    def shielded(self, nets):
+        """Switched nets first, then vss, then the quiet nets."""
+        nets = set(nets)
+        return sorted(nets - self.quiet - {"vss"}) + ["vss"] * ("vss" in nets) + sorted(nets & self.quiet)
 
 
 # ---------------------------------------------------------------------------
@@ -156,6 +238,7 @@ class Cell:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
+        self.pins = {}
 
     def box(self, layer, x1, y1, x2, y2):
         self.top.shapes(self.index[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
@@ -280,10 +363,6 @@ def tap_strip(cell, pins, channel, net, kind, left, right, top):
 # ---------------------------------------------------------------------------
 # Placement of the capacitor units
 # ---------------------------------------------------------------------------
-def mirror(row, column):
-    return ROWS - 1 - row, COLUMNS - 1 - column
-
-
 def spread(cells, counts):
     """Deal the names over the cells so that each name is spread evenly."""
     total = sum(counts.values())
@@ -296,27 +375,60 @@ def spread(cells, counts):
     return result
 
 
-def unit_plan():
+def unit_plan(block):
     """{(row, column): array} with every array point-symmetric about the centre."""
-    half = [(r, c) for r in range(ROWS) for c in range(COLUMNS) if (r, c) < mirror(r, c)]
-    branch = [cell for cell in half if cell[0] in BRANCH_ROWS]
-    integrate = [cell for cell in half if cell[0] not in BRANCH_ROWS]
+    rows, columns = block.rows, block.columns
+
+    def mirror(row, column):
+        return rows - 1 - row, columns - 1 - column
+
+    # Branch units and the CMFB's sense units fill a band of middle rows
+    branches = {branch["name"]: block.units[branch["name"]] for branch in block.branches}
+    band_rows = -(-2 * (sum(branches.values()) + 1) // columns)
+    band_rows += (rows - band_rows) % 2
+    first = (rows - band_rows) // 2
+    half = [(r, c) for r in range(rows) for c in range(columns) if (r, c) < mirror(r, c)]
+    branch = [cell for cell in half if first <= cell[0] < first + band_rows]
+    integrate = [cell for cell in half if not first <= cell[0] < first + band_rows]
     plan = {}
 
     # The odd arrays take one unit each of a mirrored pair near the centre
-    centre = (ROWS // 2, COLUMNS // 2 - 1)
-    plan[centre], plan[mirror(*centre)] = "from4_p", "from4_n"
-    sense = (ROWS // 2, COLUMNS // 2 - 3)
-    plan[sense], plan[mirror(*sense)] = "sense_p", "sense_n"
-    branch = [cell for cell in branch if cell not in (centre, sense)]
-    dealt = spread(sorted(branch, key=lambda rc: (rc[0], rc[1] if rc[0] % 2 else -rc[1])),
-                   {"from4_p": 11, "from4_n": 11, "self_p": 8, "self_n": 8})
+    odd = [name for name, count in branches.items() if count % 2] + ["sense"]
+    odd += ["integrate"] * (block.units["integrate"] % 2)
+    for index, name in enumerate(odd):
+        centre = (rows // 2, columns // 2 - 1 - 2 * index)
+        plan[centre], plan[mirror(*centre)] = f"{name}_p", f"{name}_n"
+    branch = [cell for cell in branch if cell not in plan and mirror(*cell) not in plan]
 
-    corners = [(0, 0), (0, COLUMNS - 1)]
+    # Band cells that the branches leave go to the integrating arrays, at
+    # the band's outer rows
+    counts = {f"{name}_{side}": count // 2 for name, count in branches.items() for side in "pn"}
+    branch = sorted(branch, key=lambda rc: (rc[0], rc[1] if rc[0] % 2 else -rc[1]))
+    spare = len(branch) - sum(counts.values())
+    if spare < 0:
+        raise ValueError(f"{block.name}'s band holds {len(branch)} of {sum(counts.values())} branch units a half")
+    dealt = spread(branch[spare:], counts)
+    integrate += branch[:spare]
+
+    # CMFB switched units at the corners, then dummies beside them
+    corners = [(0, 0), (0, columns - 1)]
     dealt[corners[0]], dealt[corners[1]] = "switch_p", "switch_n"
-    rest = [cell for cell in integrate if cell not in corners]
-    for index, cell in enumerate(sorted(rest, key=lambda rc: (rc[0], rc[1]))):
-        dealt[cell] = "integrate_p" if (index + cell[0]) % 2 == 0 else "integrate_n"
+    dummies = (rows * columns - 2 * sum(block.units.values()) - 6) // 2
+    beside = [(0, 1 + k // 2) if k % 2 == 0 else (0, columns - 2 - k // 2) for k in range(dummies)]
+    for cell in beside:
+        dealt[cell] = "dummy"
+    rest = sorted(cell for cell in integrate if cell not in corners and cell not in beside)
+    sides = ["pn"[(index + cell[0]) % 2] for index, cell in enumerate(rest)]
+
+    # Rows of odd length leave the sides unequal: the last cells of the
+    # larger side, nearest the band, change over
+    excess = (sides.count("p") - sides.count("n")) // 2
+    larger, smaller = ("p", "n") if excess > 0 else ("n", "p")
+    if excess:
+        for index in [k for k, side in enumerate(sides) if side == larger][-abs(excess):]:
+            sides[index] = smaller
+    for cell, side in zip(rest, sides):
+        dealt[cell] = f"integrate_{side}"
     for cell, name in dealt.items():
         plan[cell] = name
         plan[mirror(*cell)] = name
@@ -326,32 +438,33 @@ def unit_plan():
 # ---------------------------------------------------------------------------
 # Build
 # ---------------------------------------------------------------------------
-def build(name="lpf_int5"):
-    cell = Cell(name)
+def build(block):
+    cell = Cell(block.name)
     pins = Pins()
-    plan = unit_plan()
+    plan = unit_plan(block)
+    shielded = block.shielded
 
     # Nets of each capacitor row's channel: bottom plates, shield, top plates
     mim_rows = []
-    for row in range(ROWS):
-        arrays = [plan[(row, column)] for column in range(COLUMNS)]
-        mim_rows.append(shielded({net for a in arrays for net in ARRAYS[a]} | {"vss"}))
+    for row in range(block.rows):
+        arrays = [plan[(row, column)] for column in range(block.columns)]
+        mim_rows.append(shielded({net for a in arrays for net in block.arrays[a]} | {"vss"}))
 
     # Spine order, one column a net
-    row_nets = [sorted({t.strip("[]") for i in islands for t in i[3]} | {tap}) for _, tap, islands in ROW_ISLANDS]
+    row_nets = [sorted({t.strip("[]") for i in islands for t in i[3]} | {tap}) for _, tap, islands in block.islands]
     spread_nets = {}
     for channel, nets in enumerate(row_nets):
         for net in nets:
             spread_nets.setdefault(net, set()).add(channel)
     mim_nets = sorted({net for nets in mim_rows for net in nets})
-    spined = shielded({net for net in spread_nets if len(spread_nets[net]) > 1 or net in mim_nets} | set(PORTS))[::-1]
+    spined = shielded({net for net in spread_nets if len(spread_nets[net]) > 1 or net in mim_nets} | set(block.ports))[::-1]
     spine_x = {net: 1.0 + k * SPINE_PITCH for k, net in enumerate(spined)}
     rows_left = 1.0 + len(spined) * SPINE_PITCH + 2.0
 
     # Transistor rows and their channels
     y = 3.0
     tracks = {}
-    for channel, (kind, tap, islands) in enumerate(ROW_ISLANDS):
+    for channel, (kind, tap, islands) in enumerate(block.islands):
         lowest = max(w + (BAR_GAP + BAR + 0.4 if any(t.startswith("[") for t in terms) else ENDCAP + 0.3)
                      for _, w, _, terms in islands)
         top = y + lowest
@@ -389,14 +502,14 @@ def build(name="lpf_int5"):
     array_left = rows_left + 2.0
     unit_y = []
     y = split + 2.0
-    for row in range(-1, ROWS + 1):
-        if 0 <= row < ROWS:
+    for row in range(-1, block.rows + 1):
+        if 0 <= row < block.rows:
             y += CHANNEL_TOP + len(mim_rows[row]) * MIM_PITCH + 1.4
         unit_y.append(y)
         y += UNIT + PLATE + PLATE_FOOT + 1.5
-    for row in range(-1, ROWS + 1):
+    for row in range(-1, block.rows + 1):
         base = unit_y[row + 1]
-        for column in range(-1, COLUMNS + 1):
+        for column in range(-1, block.columns + 1):
             ux = array_left + (column + 1) * UNIT_PITCH
             cell.box("capm", ux, base, ux + UNIT, base + UNIT)
             cell.box("met3", ux - PLATE, base - PLATE_FOOT, ux + UNIT + PLATE, base + UNIT + PLATE)
@@ -404,8 +517,8 @@ def build(name="lpf_int5"):
                 for j in range(4):
                     cell.square("via3", ux + TOP_TAB_X - 0.9 + 0.6 * i, base + UNIT / 2 - 0.9 + 0.6 * j, 0.2)
             cell.square("via3", ux + FOOT_TAB_X, base - 0.6, 0.2)
-            if 0 <= row < ROWS and 0 <= column < COLUMNS:
-                top_net, bottom_net = ARRAYS[plan[(row, column)]]
+            if 0 <= row < block.rows and 0 <= column < block.columns:
+                top_net, bottom_net = block.arrays[plan[(row, column)]]
                 cell.square("met4", ux + TOP_TAB_X, base + UNIT / 2, 3.0)
                 channel = mim_rows[row]
                 for net, tab_x in ((top_net, TOP_TAB_X), (bottom_net, FOOT_TAB_X)):
@@ -416,17 +529,17 @@ def build(name="lpf_int5"):
             else:
                 # Dummy: both plates on vss, joined to the neighbours in the ring
                 cell.box("met4", ux + 1.5, base - 0.8, ux + 9.5, base + 9.5)
-                if column in (-1, COLUMNS) and row < ROWS:
+                if column in (-1, block.columns) and row < block.rows:
                     cell.box("met4", ux + 1.75, base + 9.5, ux + 2.25, unit_y[row + 2] - 0.8)
-                if row in (-1, ROWS) and column < COLUMNS:
+                if row in (-1, block.rows) and column < block.columns:
                     cell.box("met4", ux + 9.5, base + 4.75, ux + UNIT_PITCH + 1.5, base + 5.25)
 
     # Capacitor channels, tracks on met3 out to the spines
-    for row in range(ROWS):
+    for row in range(block.rows):
         base = unit_y[row + 1]
         for index, net in enumerate(mim_rows[row]):
             track_y = base - CHANNEL_TOP - index * MIM_PITCH - MIM_TRACK / 2
-            columns = [c for c in range(COLUMNS) if net in ARRAYS[plan[(row, c)]]]
+            columns = [c for c in range(block.columns) if net in block.arrays[plan[(row, c)]]]
             right = array_left + (max(columns) + 1) * UNIT_PITCH + TOP_TAB_X + 0.5 if columns else array_left
             cell.box("met3", spine_x[net] - 0.3, track_y - MIM_TRACK / 2, right, track_y + MIM_TRACK / 2)
             cell.square("via3", spine_x[net], track_y, 0.2)
@@ -442,23 +555,83 @@ def build(name="lpf_int5"):
     for net, x in spine_x.items():
         # ph1e_n and ph2e_n reach no device of the schematic, so they are
         # bare labelled stubs
-        low = 1.0 if net in PORTS else min(tracks[net]) - 0.3
+        low = 1.0 if net in block.ports else min(tracks[net]) - 0.3
         high = max(tracks.get(net, [low + 1.7])) + 0.3
         cell.box("met3", x - SPINE / 2, low, x + SPINE / 2, min(high, split + 1.0))
         if high > split:
             cell.square("via3", x, split + 0.5, 0.2)
             cell.box("met4", x - SPINE / 2, split, x + SPINE / 2, high)
-        if net in PORTS:
+        if net in block.ports:
             cell.text(net, x, 1.3)
+            cell.pins[net] = db.DBox(x - SPINE / 2, 1.0, x + SPINE / 2, 1.0 + PIN)
+    cell.pins = {net: cell.pins[net] for net in block.ports}
     return cell
 
 
+# ---------------------------------------------------------------------------
+# Abstract
+# ---------------------------------------------------------------------------
+METALS = [("li", "li1"), ("met1", "met1"), ("met2", "met2"), ("met3", "met3"), ("met4", "met4")]
+SUPPLIES = {"vdd": "POWER", "vss": "GROUND"}
+CONTROLS = {"ph1", "ph1_n", "ph1e", "ph1e_n", "ph2", "ph2_n", "ph2e", "ph2e_n",
+            "cha", "cha_n", "chb", "chb_n", "reset", "reset_n"}
+
+
+def lef(cell):
+    """A LEF macro: the ports' pins on met3, every other metal under one
+    obstruction a layer, cut around the pins."""
+    top, name = cell.top, cell.top.name
+    size = cell.top.dbbox()
+    lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+             f"MACRO {name}",
+             "  CLASS BLOCK ;",
+             f"  FOREIGN {name} 0 0 ;",
+             "  ORIGIN 0 0 ;",
+             f"  SIZE {size.right:.3f} BY {size.top:.3f} ;"]
+
+    # Pins
+    for net, box in cell.pins.items():
+        if net in SUPPLIES:
+            direction, use = "INOUT", SUPPLIES[net]
+        else:
+            direction = "OUTPUT" if net in ("outp", "outn") else "INPUT"
+            use = "SIGNAL" if net in CONTROLS else "ANALOG"
+        lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT",
+                  "      LAYER met3 ;",
+                  f"        RECT {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f} ;",
+                  "    END", f"  END {net}"]
+
+    # Obstructions
+    dbu = cell.layout.dbu
+    lines.append("  OBS")
+    pins = db.Region([box.to_itype(dbu) for box in cell.pins.values()])
+    for layer, lef_layer in METALS:
+        metal = db.Region(top.begin_shapes_rec(cell.index[layer]))
+        if metal.is_empty():
+            continue
+        cover = db.Region(metal.bbox())
+        if layer == "met3":
+            cover -= pins
+        lines.append(f"    LAYER {lef_layer} ;")
+        for polygon in cover.each_merged():
+            for piece in polygon.decompose_trapezoids():
+                box = piece.bbox().to_dtype(dbu)
+                lines.append(f"      RECT {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f} ;")
+    lines += ["  END", f"END {name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
 def main():
-    parser = argparse.ArgumentParser(description="draw lpf_int5")
-    parser.add_argument("gds", nargs="?", default="build/gds/lpf_int5.gds")
+    parser = argparse.ArgumentParser(description="draw one integrator and its LEF")
+    parser.add_argument("block", help="lpf_int1 to lpf_int5")
+    parser.add_argument("gds")
+    parser.add_argument("lef")
     arguments = parser.parse_args()
-    Path(arguments.gds).parent.mkdir(parents=True, exist_ok=True)
-    build().write(arguments.gds)
+    cell = build(Block(arguments.block))
+    for output in (arguments.gds, arguments.lef):
+        Path(output).parent.mkdir(parents=True, exist_ok=True)
+    cell.write(arguments.gds)
+    Path(arguments.lef).write_text(lef(cell))
 
 
 if __name__ == "__main__":
