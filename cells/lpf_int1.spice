@@ -63,19 +63,4 @@ XMreset_sum_p     sump           reset vcmi     vss sky130_fd_pr__nfet_01v8_lvt 
 XMreset_sum_n     sumn           reset vcmi     vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xreset_out       outp           outn           reset reset_n vdd vss lpf_tg
 
-* ---------------------------------------------------------------------------
-* Wire and plate estimates
-* ---------------------------------------------------------------------------
-* Bottom plates at 2.5 fF a unit over substrate, routing at 0.1 fF/um.
-Cwire_sump       sump           vss  60f
-Cwire_sumn       sumn           vss  60f
-Cplate_outp      outp           vss  550f
-Cplate_outn      outn           vss  550f
-Cplate_input_p   input_bottom_p vss  110f
-Cplate_input_n   input_bottom_n vss  110f
-Cplate_self_p    self_bottom_p  vss  100f
-Cplate_self_n    self_bottom_n  vss  100f
-Cplate_from2_p   from2_bottom_p vss  105f
-Cplate_from2_n   from2_bottom_n vss  105f
-
 .ends lpf_int1

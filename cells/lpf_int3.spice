@@ -51,17 +51,4 @@ XMreset_sum_p     sump           reset vcmi     vss sky130_fd_pr__nfet_01v8_lvt 
 XMreset_sum_n     sumn           reset vcmi     vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xreset_out       outp           outn           reset reset_n vdd vss lpf_tg
 
-* ---------------------------------------------------------------------------
-* Wire and plate estimates
-* ---------------------------------------------------------------------------
-* Bottom plates at 2.5 fF a unit over substrate, routing at 0.1 fF/um.
-Cwire_sump       sump           vss  60f
-Cwire_sumn       sumn           vss  60f
-Cplate_outp      outp           vss  580f
-Cplate_outn      outn           vss  580f
-Cplate_from2_p   from2_bottom_p vss  90f
-Cplate_from2_n   from2_bottom_n vss  90f
-Cplate_from4_p   from4_bottom_p vss  75f
-Cplate_from4_n   from4_bottom_n vss  75f
-
 .ends lpf_int3
