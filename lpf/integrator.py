@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# integrator.py   Settled gain of one integrator at two input levels
+# integrator.py   Gain and transfer step of one integrator
 # ---------------------------------------------------------------------------
 import re
 
@@ -11,16 +11,28 @@ _UNIT = re.compile(rf"^x\S*\s+(\S+)\s+(\S+)\s+{UNIT_MODEL}\b(.*)$", re.I | re.M)
 _SIZE = re.compile(r"\b([wl])\s*=\s*([0-9.eE+-]+)", re.I)
 
 
+# An extraction names the integrating units by the integrator's own nets
+INTEGRATING = {"p": ("sump", "outp"), "n": ("sumn", "outn")}
+
+
 class IntegratorError(ValueError):
     pass
 
 
+def plates(array, side):
+    """The (top, bottom) net pairs that a unit of ARRAY on SIDE may join."""
+    pairs = {(f"{array}_top_{side}", f"{array}_bottom_{side}")}
+    if array == "integrate":
+        pairs.add(INTEGRATING[side])
+    return pairs
+
+
 def unit_area(text, array):
-    """Drawn area in um2 of every MIM unit from ARRAY_top_S to ARRAY_bottom_S, both sides."""
+    """Drawn area in um2 of every MIM unit of ARRAY, both sides."""
     total, count = 0.0, 0
     for top, bottom, rest in _UNIT.findall(text):
         for side in "pn":
-            if (top.lower(), bottom.lower()) == (f"{array}_top_{side}", f"{array}_bottom_{side}"):
+            if (top.lower(), bottom.lower()) in plates(array, side):
                 sizes = {key.lower(): float(value) for key, value in _SIZE.findall(rest)}
                 if set(sizes) != {"w", "l"}:
                     raise IntegratorError(f"a unit of {array} has no W and L")
@@ -53,3 +65,21 @@ def two_level_gain(output_a, input_a, output_b, input_b, average):
     if abs(step_in) < 1e-6:
         raise IntegratorError("the two input levels are equal")
     return (level(output_a, average) - level(output_b, average)) / step_in
+
+
+def transfer_steps(output, source):
+    """Output change over each transfer, with the source that it carried.
+    OUTPUT holds one settled sample before the first transfer and one after
+    each; SOURCE one sample a transfer."""
+    output, source = np.asarray(output, dtype=float), np.asarray(source, dtype=float)
+    if output.ndim != 1 or source.ndim != 1 or output.size != source.size + 1:
+        raise IntegratorError(f"{output.size} output samples for {source.size} transfers, not one more")
+    return np.diff(output), source
+
+
+def step_gain(output_a, source_a, output_b, source_b, average):
+    """Output step a transfer per volt of source, from the last AVERAGE
+    transfers at each of two source levels; a constant drift cancels."""
+    steps_a, carried_a = transfer_steps(output_a, source_a)
+    steps_b, carried_b = transfer_steps(output_b, source_b)
+    return two_level_gain(steps_a, carried_a, steps_b, carried_b, average)

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_integrator.py   Two-level gain and unit ratio of lpf_int5
+# test_integrator.py   Gain, transfer step and unit ratio
 # ---------------------------------------------------------------------------
 import numpy as np
 import pytest
@@ -70,6 +70,13 @@ def netlist(from4, own):
     return "\n".join(lines)
 
 
+def test_integrating_units_by_their_nets():
+    lines = [f"X{k} sum{'pn'[k % 2]} out{'pn'[k % 2]} {UNIT}" for k in range(20)]
+    lines += [f"X{100 + k} from1_top_{'pn'[k % 2]} from1_bottom_{'pn'[k % 2]} {UNIT}" for k in range(4)]
+    lines += ["X900 cmc outp " + UNIT, "X901 vss vss " + UNIT]
+    assert integrator.unit_ratio("\n".join(lines), "from1", "integrate") == pytest.approx(4 / 20)
+
+
 def test_ratio_counts_units_of_both_sides():
     assert integrator.unit_ratio(netlist(46, 32), "from4", "self") == pytest.approx(46 / 32)
     assert integrator.unit_ratio(netlist(46, 32), "self", "from4") == pytest.approx(32 / 46)
@@ -83,3 +90,49 @@ def test_missing_array_fails():
 def test_unit_without_size_fails():
     with pytest.raises(integrator.IntegratorError, match="no W and L"):
         integrator.unit_area("X1 self_top_p self_bottom_p sky130_fd_pr__cap_mim_m3_1 W=15.65", "self")
+
+
+# ---------------------------------------------------------------------------
+# Transfer step
+# ---------------------------------------------------------------------------
+def ramp(step, source, start, drift, ripple):
+    """A lossless integrator's samples: one before the first transfer, then one after each."""
+    source = np.asarray(source, dtype=float)
+    k = np.arange(source.size)
+    return np.concatenate([[start], start + np.cumsum(step * source + drift + ripple * (-1) ** k)])
+
+
+def test_known_step_with_drift_and_ripple():
+    ratio = 28 / 249
+    up = np.full(12, 0.2)
+    down = np.full(12, -0.2)
+    out_a = ramp(ratio, up, 0.0, 2e-4, 3e-4)
+    out_b = ramp(ratio, down, out_a[-1], 2e-4, 3e-4)
+    assert integrator.step_gain(out_a, up, out_b, down, 8) == pytest.approx(ratio, rel=1e-9)
+
+
+def test_step_sign_and_scale():
+    up, down = np.full(10, 0.1), np.full(10, -0.1)
+    inverted = integrator.step_gain(ramp(-0.12, up, 0, 0, 0), up, ramp(-0.12, down, 0, 0, 0), down, 4)
+    assert inverted == pytest.approx(-0.12)
+    halved = integrator.step_gain(ramp(0.12, up, 0, 0, 0), 2 * up, ramp(0.12, down, 0, 0, 0), 2 * down, 4)
+    assert halved == pytest.approx(0.06)
+
+
+def test_output_not_one_longer_fails():
+    up = np.full(10, 0.1)
+    with pytest.raises(integrator.IntegratorError, match="not one more"):
+        integrator.step_gain(ramp(0.1, up, 0, 0, 0)[1:], up, ramp(0.1, -up, 0, 0, 0), -up, 4)
+
+
+def test_empty_record_fails():
+    with pytest.raises(integrator.IntegratorError):
+        integrator.step_gain(np.zeros(1), np.zeros(0), np.zeros(1), np.zeros(0), 4)
+
+
+def test_garbled_step_fails():
+    up = np.full(10, 0.1)
+    broken = ramp(0.1, up, 0, 0, 0)
+    broken[-2] = np.nan
+    with pytest.raises(integrator.IntegratorError, match="NaN"):
+        integrator.step_gain(broken, up, ramp(0.1, -up, 0, 0, 0), -up, 4)
