@@ -59,7 +59,7 @@ build/gds/lpf_int%.gds build/lef/lpf_int%.lef: layout/lpf_int.py cells/lpf_int%.
 
 # The committed pictures doc/integrators.png and doc/lpf_int5.png are made here
 picture: $(INTEGRATORS:%=build/gds/%.gds)
-	$(LAYOUT_PYTHON) layout/picture.py $^ doc/integrators.png
+	$(LAYOUT_PYTHON) layout/picture.py $^ doc/integrators.png --width 1600 --height 520
 	$(LAYOUT_PYTHON) layout/picture.py build/gds/lpf_int5.gds doc/lpf_int5.png
 
 # ---------------------------------------------------------------------------

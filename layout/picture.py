@@ -1,10 +1,15 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# picture.py   PNG of a drawn block for the documents
+# picture.py   PNG of drawn blocks for the documents
 # ---------------------------------------------------------------------------
 import argparse
+import tempfile
+from pathlib import Path
 
+import klayout.db as db
 import klayout.lay as lay
+
+GAP = 40.0               # um between blocks side by side
 
 # ---------------------------------------------------------------------------
 # Layers shown, bottom to top
@@ -17,9 +22,26 @@ SHOWN = [
 ]
 
 
+def side_by_side(paths, output):
+    """One GDS holding the blocks left to right, bottoms aligned."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("blocks")
+    x = 0.0
+    for path in paths:
+        source = db.Layout()
+        source.read(path)
+        block = layout.create_cell(source.top_cell().name)
+        block.copy_tree(source.top_cell())
+        box = block.dbbox()
+        top.insert(db.DCellInstArray(block.cell_index(), db.DTrans(db.DVector(x - box.left, -box.bottom))))
+        x += box.width() + GAP
+    layout.write(str(output))
+
+
 def main():
-    parser = argparse.ArgumentParser(description="draw a GDS into a PNG")
-    parser.add_argument("gds")
+    parser = argparse.ArgumentParser(description="draw one GDS, or several side by side, into a PNG")
+    parser.add_argument("gds", nargs="+")
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=520)
     parser.add_argument("--height", type=int, default=1000)
@@ -29,7 +51,12 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    index = view.load_layout(arguments.gds, True)
+    folder = tempfile.TemporaryDirectory()
+    gds = arguments.gds[0]
+    if len(arguments.gds) > 1:
+        gds = Path(folder.name) / "blocks.gds"
+        side_by_side(arguments.gds, gds)
+    index = view.load_layout(str(gds), True)
     view.clear_layers()
     for (layer, datatype), color, name in SHOWN:
         properties = lay.LayerProperties()
