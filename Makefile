@@ -9,9 +9,9 @@ REVIEW  := review/review.toml
 
 include gmid/gmid.mk
 
-.PHONY: all filter model bench test signoff capacitors layout picture ctrl datasheet
+.PHONY: all filter model bench test signoff capacitors layout merged picture ctrl datasheet
 
-all: gmid layout ctrl
+all: gmid layout merged ctrl
 
 # ---------------------------------------------------------------------------
 # Main job and tests
@@ -56,6 +56,13 @@ layout: $(INTEGRATORS:%=build/gds/%.gds) $(INTEGRATORS:%=build/lef/%.lef)
 # One run draws an integrator and writes its LEF
 build/gds/lpf_int%.gds build/lef/lpf_int%.lef: layout/lpf_int.py cells/lpf_int%.spice cells/lpf_caps%.spice
 	$(LAYOUT_PYTHON) layout/lpf_int.py lpf_int$* build/gds/lpf_int$*.gds build/lef/lpf_int$*.lef
+
+# Netlists of the filter runs, Magic's extraction with parallel fingers merged
+merged: $(INTEGRATORS:%=build/merged/%.spice)
+
+build/merged/lpf_int%.spice: build/gds/lpf_int%.gds lpf/extraction.py
+	$(SIGNOFF) extract signoff/lpf_int$*.toml lpf_int$*
+	PYTHONPATH=. $(PYTHON) lpf/extraction.py build/extracted/lpf_int$*.spice $@
 
 # The committed pictures doc/integrators.png and doc/lpf_int5.png are made here
 picture: $(INTEGRATORS:%=build/gds/%.gds)

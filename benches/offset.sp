@@ -2,10 +2,6 @@
 * ---------------------------------------------------------------------------
 * offset.sp   Output offset of one mismatch sample
 * ---------------------------------------------------------------------------
-.include ../cells/lpf_int1.spice
-.include ../cells/lpf_int2.spice
-.include ../cells/lpf_int3.spice
-.include ../cells/lpf_int4.spice
 .include ../cells/lpf_top.spice
 .include harness.spice
 .param release = {8.5*period}

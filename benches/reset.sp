@@ -2,10 +2,6 @@
 * ---------------------------------------------------------------------------
 * reset.sp   Common mode of every integrator in and after reset
 * ---------------------------------------------------------------------------
-.include ../cells/lpf_int1.spice
-.include ../cells/lpf_int2.spice
-.include ../cells/lpf_int3.spice
-.include ../cells/lpf_int4.spice
 .include ../cells/lpf_top.spice
 .include harness.spice
 .param release = {25.5*period}

@@ -11,7 +11,7 @@ from lpf import bench, ladder, model, spectrum, timing
 
 PERIODS = 256
 WINDOW  = 256
-CELLS   = [f"cells/lpf_int{k}.spice" for k in range(1, 5)] + ["cells/lpf_top.spice", "benches/harness.spice"]
+CELLS   = ["cells/lpf_top.spice", "benches/harness.spice"]
 
 # Both tones start at zero phase on the release edge, 0.1 V peak each.
 DECK = """* twotone: 1 kHz and 8 kHz small signals together, 2 ms from release

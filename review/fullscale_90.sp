@@ -2,10 +2,6 @@
 * ---------------------------------------------------------------------------
 * fullscale_90.sp   Full-scale sine, started 90 degrees late
 * ---------------------------------------------------------------------------
-.include ../cells/lpf_int1.spice
-.include ../cells/lpf_int2.spice
-.include ../cells/lpf_int3.spice
-.include ../cells/lpf_int4.spice
 .include ../cells/lpf_top.spice
 .include ../benches/harness.spice
 .param release = {8.5*period}

@@ -2,10 +2,6 @@
 * ---------------------------------------------------------------------------
 * rate_clkgen.sp   Simulation rate of the whole filter with lpf_clkgen
 * ---------------------------------------------------------------------------
-.include ../cells/lpf_int1.spice
-.include ../cells/lpf_int2.spice
-.include ../cells/lpf_int3.spice
-.include ../cells/lpf_int4.spice
 .include ../cells/lpf_top.spice
 .include ../benches/harness.spice
 .param release = {8.5*period}

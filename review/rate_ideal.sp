@@ -2,10 +2,6 @@
 * ---------------------------------------------------------------------------
 * rate_ideal.sp   Simulation rate of the whole filter, ideal clocks
 * ---------------------------------------------------------------------------
-.include ../cells/lpf_int1.spice
-.include ../cells/lpf_int2.spice
-.include ../cells/lpf_int3.spice
-.include ../cells/lpf_int4.spice
 .include lpf_top_ideal.spice
 .include ../benches/harness.spice
 .param release = {8.5*period}

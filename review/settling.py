@@ -42,7 +42,7 @@ wrdata {name}.dat v(xfilter.i2p) v(xfilter.i2n) v(xfilter.reset) v(xfilter.cha) 
 .endc
 .end
 """
-CELLS = [f"cells/lpf_int{k}.spice" for k in range(1, 5)] + ["cells/lpf_top.spice"]
+CELLS = ["cells/lpf_top.spice"]
 
 
 def peak_frequency():
