@@ -62,7 +62,9 @@ def read(text):
         if first.startswith("x") and len(words) >= 6 and MOS.match(words[5]):
             fingers.append({"nodes": words[1:5], "model": words[5], "values": parameters(words[6:], line)})
         elif first.startswith("x") and len(words) >= 4 and "=" not in words[1] + words[2] + words[3]:
-            others.append(line)
+            # A dummy unit with both plates on one net holds no charge
+            if words[1] != words[2]:
+                others.append(line)
         elif first.startswith("c") and len(words) == 4:
             try:
                 value = float(words[3])

@@ -16,6 +16,7 @@ class TimingError(ValueError):
 @dataclass
 class EdgeTiming:
     step: float              # V, largest change of the held value across this edge
+    excursion: float         # V, largest departure from the settled value after this edge
     settle: float            # s, latest exit from the band after this edge
     window: float            # s, from the settled output to the next edge
 
@@ -27,15 +28,16 @@ class OutputTiming:
 
 
 def settle_after(times, output, start, end, held, tolerance):
-    """Time after `start` at which the output enters the band for good, by `end`."""
+    """Largest departure from `held` after `start`, and the time after `start`
+    at which the output enters the band around it for good, by `end`."""
     inside = (times > start) & (times <= end)
     if np.count_nonzero(inside) < 2:
         raise TimingError(f"fewer than two time points between {start:.6g} s and {end:.6g} s")
-    segment_times, segment = times[inside], output[inside]
-    outside = np.flatnonzero(np.abs(segment - held) > tolerance)
+    segment_times, departure = times[inside], np.abs(output[inside] - held)
+    outside = np.flatnonzero(departure > tolerance)
     if outside.size == 0:
-        return 0.0
-    return float(segment_times[min(outside[-1] + 1, segment.size - 1)] - start)
+        return float(departure.max()), 0.0
+    return float(departure.max()), float(segment_times[min(outside[-1] + 1, departure.size - 1)] - start)
 
 
 def output_timing(times, output, release, period, periods, duty=0.5, tolerance=TOLERANCE):
@@ -64,20 +66,22 @@ def output_timing(times, output, release, period, periods, duty=0.5, tolerance=T
     instants = np.array([edge for _, edge in edges]) - AHEAD * period
     held = np.interp(instants, times, output)
 
-    found = {"rise": ([], []), "fall": ([], [])}
+    found = {"rise": [], "fall": []}
     for index, (kind, start) in enumerate(edges[:-1]):
-        steps, settles = found[kind]
-        steps.append(abs(held[index + 1] - held[index]))
-        settles.append(settle_after(times, output, start, instants[index + 1], held[index + 1], tolerance))
-    rise_settle, fall_settle = max(found["rise"][1]), max(found["fall"][1])
-    return OutputTiming(
-        rise=EdgeTiming(max(found["rise"][0]), rise_settle, duty * period - rise_settle),
-        fall=EdgeTiming(max(found["fall"][0]), fall_settle, (1 - duty) * period - fall_settle))
+        excursion, settle = settle_after(times, output, start, instants[index + 1], held[index + 1], tolerance)
+        found[kind].append((abs(held[index + 1] - held[index]), excursion, settle))
+    result = {}
+    for kind, length in (("rise", duty * period), ("fall", (1 - duty) * period)):
+        steps, excursions, settles = np.array(found[kind]).T
+        result[kind] = EdgeTiming(float(steps.max()), float(excursions.max()), float(settles.max()),
+                                  length - float(settles.max()))
+    return OutputTiming(**result)
 
 
 def print_timing(times, output, release, period, periods, duty=0.5):
     timing = output_timing(times, output, release, period, periods, duty)
     for name, edge in (("rise", timing.rise), ("fall", timing.fall)):
         print(f"step_{name}_mv = {edge.step * 1e3:.2f}")
+        print(f"excursion_{name}_mv = {edge.excursion * 1e3:.2f}")
         print(f"settle_{name}_ns = {edge.settle * 1e9:.1f}")
         print(f"window_{name}_us = {edge.window * 1e6:.3f}")

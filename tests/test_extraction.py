@@ -54,10 +54,12 @@ def test_fingers_of_other_size_gate_or_kind_stay_apart():
     assert all(values(device)["m"] == "1" for device in devices(text))
 
 
-def test_units_pass_unchanged():
+def test_units_pass_unchanged_and_shorted_dummies_go():
     unit = "X5 a b sky130_fd_pr__cap_mim_m3_1 l=15.65 w=15.65"
-    text = extraction.merge(netlist(f"X0 a g b vss {NFET} ad=1 pd=4 as=1 ps=4 w=2 l=0.15", unit, unit))
+    dummy = "X6 vss vss sky130_fd_pr__cap_mim_m3_1 l=15.65 w=15.65"
+    text = extraction.merge(netlist(f"X0 a g b vss {NFET} ad=1 pd=4 as=1 ps=4 w=2 l=0.15", unit, dummy, unit))
     assert text.count(unit) == 2
+    assert "X6" not in text
 
 
 # ---------------------------------------------------------------------------

@@ -36,9 +36,20 @@ def test_known_steps_and_settling():
     found = timing.output_timing(times, output, RELEASE, PERIOD, 8)
     assert found.rise.step == pytest.approx(0.34, rel=1e-3)
     assert found.fall.step == pytest.approx(0.12, rel=1e-3)
+    assert found.rise.excursion == pytest.approx(0.34, rel=1e-2)
     assert found.rise.settle == pytest.approx(settle(0.34), abs=2e-9)
     assert found.fall.settle == pytest.approx(settle(0.12), abs=2e-9)
     assert found.rise.window == pytest.approx(PERIOD / 2 - settle(0.34), abs=2e-9)
+
+
+def test_glitch_counts_as_excursion_not_step():
+    times, output = record(0.02, 0.0)
+    glitch = (times > RELEASE + 9 * PERIOD + 20e-9) & (times < RELEASE + 9 * PERIOD + 30e-9)
+    output[glitch] += 0.3
+    found = timing.output_timing(times, output, RELEASE, PERIOD, 8)
+    assert found.rise.step == pytest.approx(0.02, rel=1e-3)
+    assert found.rise.excursion == pytest.approx(0.3, abs=0.02)
+    assert found.fall.excursion < 2e-3
 
 
 def test_edges_in_the_other_order():
