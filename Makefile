@@ -33,9 +33,10 @@ model:
 bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Tables and curves of doc/datasheet.rst, from the last sign-off run
+# Tables and curves of doc/datasheet.rst, from the last sign-off run and
+# make fullscale-corners
 datasheet:
-	$(PYTHON) lpf/datasheet.py build/signoff doc
+	$(PYTHON) lpf/datasheet.py build/signoff doc build/signoff/fullscale-corners
 	PYTHONPATH=. $(PYTHON) doc/plots.py build/signoff/lpf/spec doc
 
 # ---------------------------------------------------------------------------
@@ -94,7 +95,8 @@ build/ctrl/lpf_ctrl.vvp: build/ctrl/lpf_ctrl.v
 # ---------------------------------------------------------------------------
 # Design-review runs, recorded in doc/design_review.rst
 # ---------------------------------------------------------------------------
-.PHONY: review-r1 review-r2 review-r4 review-r5 review-r6 review-r8 review-tolerance crossings offset-mc
+.PHONY: review-r1 review-r2 review-r4 review-r5 review-r6 review-r8 review-tolerance review-range
+.PHONY: review-rate-extraction fullscale-corners crossings offset-mc
 
 review-r1:
 	$(SIGNOFF) sim $(REVIEW) fullscale_90 --corner tt
@@ -110,8 +112,20 @@ review-r4:
 review-r5:
 	$(SIGNOFF) sim $(REVIEW) rate_clkgen rate_ideal --corner tt -j 2
 
+# Five extractions against the schematic, side by side
+review-rate-extraction:
+	$(SIGNOFF) sim $(REVIEW) rate_clkgen --corner tt --out build/signoff/rate_extracted & \
+	$(SIGNOFF) sim $(REVIEW) rate_clkgen --corner tt --schematic --out build/signoff/rate_schematic; \
+	status=$$?; wait $$! && exit $$status
+
 review-tolerance:
 	$(SIGNOFF) sim $(REVIEW) tolerance --corner tt
+
+# Input common mode and clock duty at both ends of their ranges, side by side
+review-range:
+	$(SIGNOFF) sim $(REVIEW) twotone_high --corner ss_cold --out build/signoff/range_high & \
+	$(SIGNOFF) sim $(REVIEW) twotone_low --corner ff_hot --out build/signoff/range_low; \
+	status=$$?; wait $$! && exit $$status
 
 review-r6:
 	$(SIGNOFF) sim $(REVIEW) settling --corner ss_cold
@@ -128,6 +142,10 @@ CROSSING_BENCHES := tg_ron ota_dc loop startup clock noise reset
 
 crossings:
 	$(SIGNOFF) sim review/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 4 --out build/signoff/crossings
+
+# Full-scale power, distortion and output timing at the extreme corners
+fullscale-corners:
+	$(SIGNOFF) sim $(CONFIG) fullscale --corner ss_cold,ff_hot -j 2 --out build/signoff/fullscale-corners
 
 offset-mc:
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 30 -j $(shell nproc) --out build/signoff/offset-mc

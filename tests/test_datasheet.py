@@ -39,3 +39,19 @@ def test_missing_and_garbled_values(tmp_path):
         datasheet.values(tmp_path / "values.csv")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.values(write(tmp_path, "gain_1k,tt,minus,dB,schematic\n"))
+
+
+def test_timing_table_in_column_order_and_missing_figure(tmp_path):
+    logs = {}
+    for column, settle in (("tt", 990.0), ("ss_cold", 1200.0)):
+        path = tmp_path / f"{column}.log"
+        path.write_text("".join(f"{name} = {settle if name.startswith('settle') else 1.5}\n"
+                                for name, _ in datasheet.TIMING) + "power_mw = 0.585\n")
+        logs[column] = path
+    text = datasheet.timing_table(logs, "test", (("power_mw", "power (mW)", "{:.3f}"),))
+    assert "     - tt\n     - ss_cold" in text
+    assert "     - 990\n     - 1200" in text
+    assert text.rstrip().endswith("     - 0.585\n     - 0.585")
+    logs["ss_cold"].write_text("step_rise_mv = 1\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.timing_table(logs, "test")
