@@ -543,3 +543,15 @@ buffer was doubled (W 1.68 and 4) to drive the extra 40 fF. The clock bench
 holds their 10 to 90 % edges to 1.2 ns in the row ctrl_slew, the value that
 the flow's constraints now assume. The first cut of the chop buffer read
 1.67 ns at ss_cold.
+
+40. lpf_int2's integrating arrays drawn unequal
+===============================================
+
+The first plan of lpf_int2's capacitor array gave the integrating arrays
+251 and 247 units where the schematic has 249 a side. The array took the
+alternating deal of lpf_int5's integrating units, which balances the two
+sides only where every row holds an even count of them. In lpf_int2 the
+first row loses one place to the dummy pair and the band's first row keeps
+27 places that the branches leave. The plan now moves the surplus, from the
+end of the deal nearest the band, to the smaller side, and lpf_int5's plan
+is unchanged (its old and new GDS give an empty XOR).

@@ -53,8 +53,9 @@ FOOT_TAB_X  = 2.00           # bottom-plate tab
 CHANNEL_TOP = 1.60           # capm bottom to the first track
 PIN         = 1.00           # port pin, bottom of each port's spine
 
-# Units across and up, before the dummy ring. Every array has its own units
-# plus the CMFB's, and lpf_int2's 606 leave one mirrored pair of dummies.
+# Units across and up, inside the dummy ring. Each grid holds exactly the
+# integrator's units and its CMFB's six, except lpf_int2's 606, which leave
+# one mirrored pair of dummies beside the corners.
 GRID = {
     "lpf_int1": (32, 19),
     "lpf_int2": (32, 19),
