@@ -11,14 +11,14 @@ import numpy as np
 
 from lpf import bench, integrator
 
-PERIOD  = 7.8125e-6
-RESET   = 4              # periods in reset before release
-SETTLE  = 80             # lossy: periods at each input level, 3.4e-6 of a step left
+PERIOD    = 7.8125e-6
+RESET     = 4            # periods in reset before release
+SETTLE    = 80           # lossy: periods at each input level, 3.4e-6 of a step left
 TRANSFERS = 12           # lossless: transfers at each input level
-AVERAGE = 16             # lossy: samples averaged at the end of each level
-STEPS   = 8              # lossless: steps averaged at the end of each level
-LEVEL   = 0.2            # V, differential input, then its negative
-DRIVER  = 300            # Ohm, clock buffer output
+AVERAGE   = 16           # lossy: samples averaged at the end of each level
+STEPS     = 8            # lossless: steps averaged at the end of each level
+LEVEL     = 0.2          # V, differential input, then its negative
+DRIVER    = 300          # Ohm, clock buffer output
 
 # ---------------------------------------------------------------------------
 # Integrators
@@ -172,13 +172,13 @@ def main():
     transfer, sample = ("ph1", "ph2") if number % 2 else ("ph2", "ph1")
     release = RESET * PERIOD
     if setup["lossy"]:
-        switch = "release+{}*period".format(SETTLE)
-        stop = "switch+{}*period".format(SETTLE)
+        switch = f"release+{SETTLE}*period"
+        stop = f"switch+{SETTLE}*period"
     else:
         # The source changes while its branch transfers, between the samples
         # of transfers TRANSFERS - 1 and TRANSFERS
-        switch = "release+{}*period".format(TRANSFERS - 1 + (0.25 if number % 2 else 0.75))
-        stop = "release+{}*period".format(2 * TRANSFERS + 1)
+        switch = f"release+{TRANSFERS - 1 + (0.25 if number % 2 else 0.75)}*period"
+        stop = f"release+{2 * TRANSFERS + 1}*period"
 
     # Loads: each next stage's branch as one capacitor of its units' area
     loads = []
