@@ -76,7 +76,8 @@ def main():
     print(f"gain_1k_db = {gain:.4f}")
     print(f"atten_8k_db = {stop:.3f}")
     print(f"ready_periods = {bench.ready_periods(times, columns[:, 7]):.3f}")
-    timing.print_timing(times, columns[:, 0] - columns[:, 1], bench.RELEASE, bench.PERIOD, WINDOW,
+    # One period fewer, since the record ends on the last edge the window reads
+    timing.print_timing(times, columns[:, 0] - columns[:, 1], bench.RELEASE, bench.PERIOD, WINDOW - 1,
                         duty=arguments.duty or bench.DUTY)
 
     # The model at this corner, from lpf_ota run open loop here
