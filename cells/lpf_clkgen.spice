@@ -8,9 +8,9 @@
 * Every pfet is at least 0.2 long. At 0.15 the ff model leaks 20 nA per um
 * at 70 C, four decades more than at 0.2. Drains and sources get 0.29 um of
 * diffusion each.
-.subckt lpf_clkgen_inv a y vdd vss wn=0.42 wp=1
-XMn y a vss vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMp y a vdd vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.2  nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.subckt lpf_clkgen_inv a y vdd vss wn=0.42 wp=1 nlength=0.15 plength=0.2
+XMn y a vss vss sky130_fd_pr__nfet_01v8 W={wn} L={nlength} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8 W={wp} L={plength} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends lpf_clkgen_inv
 
 .subckt lpf_clkgen_nand2 a b y vdd vss wn=0.84 wp=1
@@ -36,9 +36,10 @@ XMpb mid2 b mid1 vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.2  nf=1 ad={wp*0.29} as=
 XMpa mid1 a vdd  vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.2  nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends lpf_clkgen_nor3
 
+* 1 um, so that a write settles the latch's 200 fF node in about a nanosecond
 .subckt lpf_clkgen_tg a b on on_n vdd vss
-XMn a on   b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMp a on_n b vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.2  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMn a on   b vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMp a on_n b vdd sky130_fd_pr__pfet_01v8 W=1 L=0.2  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends lpf_clkgen_tg
 
 * ---------------------------------------------------------------------------
@@ -70,9 +71,11 @@ Xout   q_n  q              vdd vss lpf_clkgen_inv wn={wout} wp={2.5*wout}
 .ends lpf_clkgen_latch
 
 * Master open while m is high, slave while s is high. The clocks come from
-* the interlock below, so the two are never open together.
+* the generator's taps, so the two are never open together. The master's q
+* is driven like the slave's, because the slave's node shares its charge
+* with it when the slave opens.
 .subckt lpf_clkgen_flop d q q_n m m_n s s_n clear_n clear vdd vss wn=0.84 wp=1 wout=0.42
-Xmaster d      master master_n m m_n clear_n clear vdd vss lpf_clkgen_latch
+Xmaster d      master master_n m m_n clear_n clear vdd vss lpf_clkgen_latch wout={wout}
 Xslave  master q      q_n      s s_n clear_n clear vdd vss lpf_clkgen_latch wn={wn} wp={wp} wout={wout}
 .ends lpf_clkgen_flop
 
@@ -82,14 +85,16 @@ Xslave  master q      q_n      s s_n clear_n clear vdd vss lpf_clkgen_latch wn={
 .subckt lpf_clkgen clk rst_n chop_off ph1 ph1_n ph1e ph1e_n ph2 ph2_n ph2e ph2e_n
 + cha cha_n chb chb_n reset reset_n chop_mode ck chop vdd vss
 
+* Each gate that switches on its own costs the simulator a burst of short
+* steps. Every gate below therefore takes its inputs from one of three
+* events of each clk edge (clk itself, late and turn), so that it switches
+* together with the others of that event.
+
 * inputs
-* clk passes a 5 ns RC, so that no gate switches in the simulator's long
-* first step after a clock edge, whose coarse time moved edges by 2 ns.
 * rst_n and chop_off pass RC low-passes (30 ns and 5 ns), so a nanosecond
 * glitch on either pin can neither reset the filter nor move the chopper.
-* 50 kOhm, 100 fF
-Xclk_rc   clk       clk_slow   vss      lpf_clkgen_rc l=54  side=7
-Xclk_b    clk_slow  ck_b       vdd vss  lpf_clkgen_inv wn=1 wp=2.5
+Xclk_b    clk       ck_b       vdd vss  lpf_clkgen_inv wn=1 wp=2.5
+* drives only lpf_ctrl's clk input and its wire, about 40 fF, in 1 ns
 Xclk      ck_b      ck         vdd vss  lpf_clkgen_inv wn=1 wp=2.5
 * 150 kOhm, 200 fF
 Xrst_rc   rst_n     rst_slow   vss      lpf_clkgen_rc l=160 side=10
@@ -103,30 +108,34 @@ Xchop     chop_b    chop       vdd vss  lpf_clkgen_inv wn=1.68 wp=4
 
 * taps, ck delayed for the late phases and again for the other phase's turn
 * The tap inverters drive four line gates each (about 150 fF).
-* 75 kOhm, 100 fF, early advance 5.3 ns at ff_hot
-Xlate_rc  ck_b      late_slow  vss      lpf_clkgen_rc l=80  side=7
+* 60 kOhm, 100 fF, early advance 5.0 ns at ff_hot
+Xlate_rc  ck_b      late_slow  vss      lpf_clkgen_rc l=64  side=7
 Xlate     late_slow late       vdd vss  lpf_clkgen_inv wn=1 wp=2.5
 Xlate_b   late      late_b     vdd vss  lpf_clkgen_inv wn=1 wp=2.5
-* 135 kOhm, 200 fF, gap 18 ns at ff_hot
-Xturn_rc  late_b    turn_slow  vss      lpf_clkgen_rc l=145 side=10
+* 75 kOhm, 200 fF, gap 12.9 ns at ff_hot
+Xturn_rc  late_b    turn_slow  vss      lpf_clkgen_rc l=80  side=10
 Xturn     turn_slow turn       vdd vss  lpf_clkgen_inv wn=1 wp=2.5
 Xturn_b   turn      turn_b     vdd vss  lpf_clkgen_inv wn=1 wp=2.5
 
 * phase lines, each a gate of its own sized for about 3 ns edges on 1.6 pF
+* The early lines take clk itself, so they fall during clk's own edge.
 Xph1      late_b turn_b ph1    vdd vss lpf_clkgen_nor2  wn=3 wp=16
 Xph1_n    late   turn   ph1_n  vdd vss lpf_clkgen_nand2 wn=6 wp=8
 Xph2      late   turn   ph2    vdd vss lpf_clkgen_nor2  wn=3 wp=16
 Xph2_n    late_b turn_b ph2_n  vdd vss lpf_clkgen_nand2 wn=6 wp=8
 Xph1e     ck_b   turn_b ph1e   vdd vss lpf_clkgen_nor2  wn=3 wp=16
-Xph1e_n   ck     turn   ph1e_n vdd vss lpf_clkgen_nand2 wn=6 wp=8
-Xph2e     ck     turn   ph2e   vdd vss lpf_clkgen_nor2  wn=3 wp=16
+Xph1e_n   clk    turn   ph1e_n vdd vss lpf_clkgen_nand2 wn=6 wp=8
+Xph2e     clk    turn   ph2e   vdd vss lpf_clkgen_nor2  wn=3 wp=16
 Xph2e_n   ck_b   turn_b ph2e_n vdd vss lpf_clkgen_nand2 wn=6 wp=8
 
-* flip-flop clocks from the ph2 lines, master open in ph2, minimum gates
-Xmaster   ph2_n  slave   master   vdd vss lpf_clkgen_nor2
-Xslave    ph2    master  slave    vdd vss lpf_clkgen_nor2
-Xmaster_n master master_n         vdd vss lpf_clkgen_inv
-Xslave_n  slave  slave_n          vdd vss lpf_clkgen_inv
+* flip-flop clocks, minimum gates
+* The master closes as clk rises and opens after late falls, so the early
+* advance keeps it apart from the slave. The slave opens only once ph2 has
+* fallen, so the divider and the reset change while both phases are low.
+Xmaster   clk    late   master   vdd vss lpf_clkgen_nor2
+Xmaster_n ck_b   late_b master_n vdd vss lpf_clkgen_nand2
+Xslave    ck_b   ph2    slave    vdd vss lpf_clkgen_nor2
+Xslave_n  clk    ph2_n  slave_n  vdd vss lpf_clkgen_nand2
 
 * reset release, rst_n taken at the end of ph1 and passed on as ph2 falls
 Xsample   clear_n sample sample_n ph1 ph1_n clear_n clear vdd vss lpf_clkgen_latch
@@ -143,14 +152,18 @@ Xdivider  next   state  state_n   master master_n slave slave_n clear_n clear vd
 +         wn=1.68 wp=2 wout=1
 Xmode     chop   chop_mode mode_n master master_n slave slave_n clear_n clear vdd vss lpf_clkgen_flop
 
-* chopper lines, break before make by a delayed copy of the state
-* 55 kOhm, 100 fF, break 3.7 ns at ff_hot
-Xhold_rc  state_n   hold_slow  vss      lpf_clkgen_rc l=59  side=7
-Xhold     hold_slow hold       vdd vss  lpf_clkgen_inv wn=1 wp=2.5
-Xhold_b   hold      hold_b     vdd vss  lpf_clkgen_inv wn=1 wp=2.5
-Xcha      state   hold   cha    vdd vss lpf_clkgen_nor2  wn=3 wp=16
-Xcha_n    state_n hold_b cha_n  vdd vss lpf_clkgen_nand2 wn=6 wp=8
-Xchb      state_n hold_b chb    vdd vss lpf_clkgen_nor2  wn=3 wp=16
-Xchb_n    state   hold   chb_n  vdd vss lpf_clkgen_nand2 wn=6 wp=8
+* chopper lines, break before make
+* A state's lines turn on only after the other state's lines have turned
+* off, so the make follows the break with no delay element of its own.
+* The sensing inverters switch through a 1 um long device, which sets the
+* break (1.8 ns at ff_hot).
+Xa_on     cha_n   a_on         vdd vss  lpf_clkgen_inv wn=0.42 wp=2 nlength=1
+Xa_off    cha     a_off        vdd vss  lpf_clkgen_inv wn=1 wp=0.42 plength=1
+Xb_on     chb_n   b_on         vdd vss  lpf_clkgen_inv wn=0.42 wp=2 nlength=1
+Xb_off    chb     b_off        vdd vss  lpf_clkgen_inv wn=1 wp=0.42 plength=1
+Xcha      state   b_on   cha    vdd vss lpf_clkgen_nor2  wn=3 wp=16
+Xcha_n    state_n b_off  cha_n  vdd vss lpf_clkgen_nand2 wn=6 wp=8
+Xchb      state_n a_on   chb    vdd vss lpf_clkgen_nor2  wn=3 wp=16
+Xchb_n    state   a_off  chb_n  vdd vss lpf_clkgen_nand2 wn=6 wp=8
 
 .ends lpf_clkgen
