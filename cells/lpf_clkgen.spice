@@ -87,15 +87,22 @@ Xslave  master q      q_n      s s_n clear_n clear vdd vss lpf_clkgen_latch wn={
 
 * Each gate that switches on its own costs the simulator a burst of short
 * steps. Every gate below therefore takes its inputs from one of three
-* events of each clk edge (clk itself, late and turn), so that it switches
+* events of each clk edge (ck, late and turn), so that it switches
 * together with the others of that event.
 
 * inputs
-* rst_n and chop_off pass RC low-passes (30 ns and 5 ns), so a nanosecond
-* glitch on either pin can neither reset the filter nor move the chopper.
-Xclk_b    clk       ck_b       vdd vss  lpf_clkgen_inv wn=1 wp=2.5
+* clk passes a 5 ns RC, so that no gate switches in the simulator's long
+* first step after a clock edge, which can reach 2.8 ns and then leaves a
+* whole edge between two time points. rst_n and chop_off pass RC low-passes
+* (30 ns and 5 ns), so a nanosecond glitch on either pin can neither reset
+* the filter nor move the chopper.
+* 50 kOhm, 100 fF
+Xclk_rc   clk       clk_slow   vss      lpf_clkgen_rc l=54  side=7
+Xclk_b    clk_slow  ck_b       vdd vss  lpf_clkgen_inv wn=1 wp=2.5
 * drives only lpf_ctrl's clk input and its wire, about 40 fF, in 1 ns
 Xclk      ck_b      ck         vdd vss  lpf_clkgen_inv wn=1 wp=2.5
+* drives the early lines and the master, beside ck
+Xclk_i    ck_b      ck_i       vdd vss  lpf_clkgen_inv wn=1 wp=2.5
 * 150 kOhm, 200 fF
 Xrst_rc   rst_n     rst_slow   vss      lpf_clkgen_rc l=160 side=10
 Xrst_b    rst_slow  clear      vdd vss  lpf_clkgen_inv
@@ -112,30 +119,29 @@ Xchop     chop_b    chop       vdd vss  lpf_clkgen_inv wn=1.68 wp=4
 Xlate_rc  ck_b      late_slow  vss      lpf_clkgen_rc l=64  side=7
 Xlate     late_slow late       vdd vss  lpf_clkgen_inv wn=1 wp=2.5
 Xlate_b   late      late_b     vdd vss  lpf_clkgen_inv wn=1 wp=2.5
-* 75 kOhm, 200 fF, gap 12.9 ns at ff_hot
-Xturn_rc  late_b    turn_slow  vss      lpf_clkgen_rc l=80  side=10
+* 90 kOhm, 200 fF, gap 12.5 ns at ff_hot
+Xturn_rc  late_b    turn_slow  vss      lpf_clkgen_rc l=95  side=10
 Xturn     turn_slow turn       vdd vss  lpf_clkgen_inv wn=1 wp=2.5
 Xturn_b   turn      turn_b     vdd vss  lpf_clkgen_inv wn=1 wp=2.5
 
 * phase lines, each a gate of its own sized for about 3 ns edges on 1.6 pF
-* The early lines take clk itself, so they fall during clk's own edge.
 Xph1      late_b turn_b ph1    vdd vss lpf_clkgen_nor2  wn=3 wp=16
 Xph1_n    late   turn   ph1_n  vdd vss lpf_clkgen_nand2 wn=6 wp=8
 Xph2      late   turn   ph2    vdd vss lpf_clkgen_nor2  wn=3 wp=16
 Xph2_n    late_b turn_b ph2_n  vdd vss lpf_clkgen_nand2 wn=6 wp=8
 Xph1e     ck_b   turn_b ph1e   vdd vss lpf_clkgen_nor2  wn=3 wp=16
-Xph1e_n   clk    turn   ph1e_n vdd vss lpf_clkgen_nand2 wn=6 wp=8
-Xph2e     clk    turn   ph2e   vdd vss lpf_clkgen_nor2  wn=3 wp=16
+Xph1e_n   ck_i   turn   ph1e_n vdd vss lpf_clkgen_nand2 wn=6 wp=8
+Xph2e     ck_i   turn   ph2e   vdd vss lpf_clkgen_nor2  wn=3 wp=16
 Xph2e_n   ck_b   turn_b ph2e_n vdd vss lpf_clkgen_nand2 wn=6 wp=8
 
 * flip-flop clocks, minimum gates
 * The master closes as clk rises and opens after late falls, so the early
 * advance keeps it apart from the slave. The slave opens only once ph2 has
 * fallen, so the divider and the reset change while both phases are low.
-Xmaster   clk    late   master   vdd vss lpf_clkgen_nor2
+Xmaster   ck_i   late   master   vdd vss lpf_clkgen_nor2
 Xmaster_n ck_b   late_b master_n vdd vss lpf_clkgen_nand2
 Xslave    ck_b   ph2    slave    vdd vss lpf_clkgen_nor2
-Xslave_n  clk    ph2_n  slave_n  vdd vss lpf_clkgen_nand2
+Xslave_n  ck_i   ph2_n  slave_n  vdd vss lpf_clkgen_nand2
 
 * reset release, rst_n taken at the end of ph1 and passed on as ph2 falls
 Xsample   clear_n sample sample_n ph1 ph1_n clear_n clear vdd vss lpf_clkgen_latch
