@@ -4,17 +4,17 @@
 * Edge delays after the clk crossing (2.5 ns into its ramp), clock bench at tt
 .param cross     = 2.5n
 .param ramp      = 3n
-.param ph1_rise  = 44.7n
-.param ph1_fall  = 15.0n
-.param ph1e_fall = 8.1n
-.param ph2_rise  = 38.5n
-.param ph2_fall  = 15.1n
-.param ph2e_fall = 6.7n
-.param cha_off   = 20.9n
-.param chb_on    = 27.4n
-.param chb_off   = 20.2n
-.param cha_on    = 25.8n
-.param rel_at    = 20.5n
+.param ph1_rise  = 34.3n
+.param ph1_fall  = 14.1n
+.param ph1e_fall = 8.4n
+.param ph2_rise  = 30.4n
+.param ph2_fall  = 13.7n
+.param ph2e_fall = 6.9n
+.param cha_off   = 16.9n
+.param chb_on    = 19.3n
+.param chb_off   = 16.3n
+.param cha_on    = 19.2n
+.param rel_at    = 17.6n
 
 .subckt lpf_top inp inn outp outn clk rst_n chop_off ready vdd vss
 
