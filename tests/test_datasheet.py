@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # test_datasheet.py   Results tables of the datasheet
 # ---------------------------------------------------------------------------
+import json
+
 import pytest
 
 from lpf import datasheet
@@ -55,3 +57,33 @@ def test_timing_table_in_column_order_and_missing_figure(tmp_path):
     logs["ss_cold"].write_text("step_rise_mv = 1\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.timing_table(logs, "test")
+
+
+def report(folder, cell, size="634.15 by 737.93 um", drc="pass"):
+    path = folder / cell / "report.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({
+        "verdict": "PASS",
+        "figures": {f"{cell}.wiring_fF": 13600.2},
+        "checks": {"drc": {"status": drc}, "lvs": {"status": "pass"},
+                   "lef": {"items": [{"name": f"{cell}/size", "text": size},
+                                     {"name": f"{cell}/pins", "text": "29 pins"}]}}}))
+
+
+def test_layout_table_reads_every_integrator(tmp_path):
+    for k in range(1, 6):
+        report(tmp_path, f"lpf_int{k}", drc="fail" if k == 3 else "pass")
+    text = datasheet.layout_table(tmp_path)
+    assert text.count("634.15 by 737.93") == 5
+    assert "     - 13.60" in text
+    assert text.count("     - failed") == 1
+
+
+def test_layout_table_fails_on_a_missing_report_or_size(tmp_path):
+    for k in range(1, 5):
+        report(tmp_path, f"lpf_int{k}")
+    with pytest.raises(datasheet.DatasheetError, match="lpf_int5"):
+        datasheet.layout_table(tmp_path)
+    report(tmp_path, "lpf_int5", size="")
+    with pytest.raises(datasheet.DatasheetError, match="no LEF size"):
+        datasheet.layout_table(tmp_path)
