@@ -144,6 +144,7 @@ crossings:
 	$(SIGNOFF) sim review/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 4 --out build/signoff/crossings
 
 # Full-scale power, distortion and output timing at the extreme corners
+# Exits 1, since the tt row power reads 0.80 mW at ff_hot against 0.65
 fullscale-corners:
 	$(SIGNOFF) sim $(CONFIG) fullscale --corner ss_cold,ff_hot -j 2 --out build/signoff/fullscale-corners
 

@@ -404,6 +404,88 @@ adds no measurable time (row C1). In the continuous-integration run of
 commit 70c314f the 3 ms full-scale run took 29.6 minutes of wall time on a
 loaded machine, against about 23 minutes before (section 5).
 
+After every integrator was drawn, ``make review-rate-extraction`` timed
+0.2 ms of the full-scale sine at tt through the rate_clkgen deck with
+Magic's five extractions and, beside it, with the five schematics
+(``signoff sim --schematic``), one thread a run, with the previous
+lpf_clkgen. A third run took the project's own netlists, in which
+``lpf/extraction.py`` merges each extraction's parallel fingers and sums its
+parallel capacitors, through signoff's ``extracted`` key. Other runs loaded
+the machine, so the times compare only with each other. The table below
+gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lpf_int1 to lpf_int5
+     - CPU per ms
+     - Time points
+     - Newton iterations
+     - Clock faults
+   * - schematics
+     - 599.4 s
+     - 9015
+     - 51567
+     - 0
+   * - Magic's extractions
+     - 1496.8 s
+     - 9457
+     - 51550
+     - 0
+   * - merged extractions
+     - 616.0 s
+     - 9410
+     - 51219
+     - 0
+
+Magic's five netlists cost 2.5 times the schematics, above the plan's 1.2,
+through more devices a Newton iteration rather than more iterations. Every
+filter run therefore takes the merged netlists, at 1.03 times the
+schematics.
+
+At review, ``make review-r5`` on commit 6913454 (lpf_int5 extracted by
+Magic, lpf_int1 to lpf_int4 as schematics) read 487 CPU seconds a
+millisecond with lpf_clkgen against 172 with ideal pulse sources, 2.8
+times, and the clock bench at tt in its continuous-integration run took
+198,734 time points and 755,827 iterations over 320 periods, 620 points a
+period. lpf_clkgen was then rebuilt (failure note 34). With the five merged
+extractions, the previous generator was run in a copy of the deck beside
+``make review-r5``, so that the three runs below shared the machine. The
+table below gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clocks
+     - CPU per ms
+     - Time points
+     - Newton iterations
+     - Clock faults
+   * - ideal pulse sources at the rebuilt generator's tt delays
+     - 87.8 s
+     - 6032
+     - 20818
+     - 0
+   * - previous lpf_clkgen
+     - 312.7 s
+     - 9410
+     - 51219
+     - 0
+   * - rebuilt lpf_clkgen
+     - 326.5 s
+     - 9166
+     - 49896
+     - 0
+
+The rebuilt generator costs 3.7 times the ideal-clock run, through 1.5
+times the time points, 2.4 times the Newton iterations and 1.4 times the
+CPU of an iteration, against the goal of 1.5 times, which stays open as
+clock_cost. With one other run on the machine, ``make review-r5`` alone
+read 298.8 against 91.9 seconds, 3.25 times. The rebuild cut 2.6 % of the filter's
+iterations. The clock bench at tt took 179,229 time points and 674,256
+iterations, 560 points a period, and the rebuilt generator met every clock
+row at the three corners and at the four crossings.
+
 3. Crossings
 ============
 
@@ -493,3 +575,52 @@ three twotone runs about 19 minutes each and the six offset samples 8 to
 10 minutes each. The planted faults then took 3.8 minutes. The plan's
 remedy, a netlist of lpf_int5 with its parallel fingers merged for the
 filter runs, is not built.
+
+6. Input common mode and clock duty
+===================================
+
+The port table's input common mode of 0.6 V to 1.2 V and clock duty of
+45 % to 55 % stood on no run, since every bench drives 0.9 V and 50 %.
+``make review-range`` runs the twotone bench, 1 kHz and 8 kHz at 0.05 V a
+side each, with the five merged extractions, once at ss_cold with a common
+mode of 1.2 V and 45 % duty and once at ff_hot with 0.6 V and 55 %. The
+table below gives its figures, run on commit 4a50f2c, read against the
+limits of the twotone bench's rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold, 1.2 V, 45 %
+     - ff_hot, 0.6 V, 55 %
+   * - gain at 1 kHz, dB
+     - -0.5 to 0.5
+     - -0.0117
+     - -0.0058
+   * - attenuation at 8 kHz, dB
+     - 35 or more
+     - 41.113
+     - 41.114
+   * - model against transistors at 1 kHz, dB
+     - 0.2 or less
+     - 0.0393
+     - 0.0482
+   * - ready, periods after release
+     - 239 to 241
+     - 239.45
+     - 239.55
+   * - clock faults
+     - 0
+     - 0
+     - 0
+
+Both runs met every limit. The inputs swing 0.1 V about the common mode in
+these runs, so the input switches stay between 0.5 V and 1.3 V, inside the
+0.4 V to 1.3 V window of the switch_resistance row. A full-scale input
+swings 0.35 V a side, and with a 1.2 V common mode would put 1.55 V on the
+input switches, outside that window. The port table therefore narrows the
+common mode at full scale to 0.75 V to 0.95 V and keeps 0.6 V to 1.2 V for
+inputs of up to 0.1 V peak a side. No full-scale run at the ends of that
+narrower range was made.
+

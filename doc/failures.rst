@@ -544,7 +544,7 @@ holds their 10 to 90 % edges to 1.2 ns in the row ctrl_slew, the value that
 the flow's constraints now assume. The first cut of the chop buffer read
 1.67 ns at ss_cold.
 
-40. lpf_int2's integrating arrays drawn unequal
+33. lpf_int2's integrating arrays drawn unequal
 ===============================================
 
 The first plan of lpf_int2's capacitor array gave the integrating arrays
@@ -555,3 +555,123 @@ first row loses one place to the dummy pair and the band's first row keeps
 27 places that the branches leave. The plan now moves the surplus, from the
 end of the deal nearest the band, to the smaller side, and lpf_int5's plan
 is unchanged (its old and new GDS give an empty XOR).
+
+34. Clock generator above 1.5 times the ideal-clock run (open)
+==============================================================
+
+``make review-r5`` at tt, with lpf_int5 extracted, read 487 CPU seconds per
+simulated millisecond with lpf_clkgen against 172 with ideal pulse sources,
+2.8 times, through 9,024 against 5,632 time points and 50,438 against
+19,830 Newton iterations. The plan's goal is 1.5 times.
+
+The generator was rebuilt so that every gate takes its inputs from one of
+three events of a clk edge (ck, late and turn), the slave clock waits for
+ph2, and the chopper's make follows its break through cross-coupled sensing
+inverters instead of the hold RC. A first cut without the 5 ns clk RC
+switched ck inside the simulator's first step after a clk edge, and read
+ctrl_slew 2.4 ns at tt, so the RC went back in. The rebuilt generator meets
+every clock row at the three corners and at the four crossings, and cuts
+the clock bench at tt from 198,734 to 179,229 time points (620 to 560 a
+clock period). Side by side in one ``make review-r5`` it read 410.7 against
+152.4 CPU seconds a millisecond, 2.69 times, with 8,721 time points and
+48,424 iterations.
+
+Edits of the rebuilt generator were then run through the same deck, 0.2 ms
+of the full-scale sine at tt with lpf_int5 extracted, one thread a run. The
+machine's load moved the CPU times, so the runs are compared by their
+Newton iterations in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Generator
+     - Time points
+     - Rejected points
+     - Newton iterations
+   * - ideal pulse sources, for reference
+     - 5,633
+     - 677
+     - 19,830
+   * - rebuilt generator
+     - 8,724
+     - 3,523
+     - 48,502
+   * - divider held, so the chopper stands still
+     - 7,454
+     - 2,915
+     - 40,748
+   * - minimum-size tap inverters
+     - 8,725
+     - 3,482
+     - 48,452
+   * - no clk RC
+     - 8,815
+     - 3,552
+     - 49,920
+   * - 30 fF on every gate output
+     - 9,045
+     - 3,557
+     - 47,634
+   * - 100 fF on every gate output
+     - 9,673
+     - 3,619
+     - 48,692
+   * - line drivers at half width
+     - 8,522
+     - 3,276
+     - 49,475
+   * - RC delays with a third of the capacitance, same time constant
+     - 8,803
+     - 3,587
+     - 49,638
+   * - latch hold nodes at a quarter, same time constant
+     - 8,582
+     - 3,442
+     - 47,488
+   * - the three rows above together
+     - 8,235
+     - 3,149
+     - 48,988
+   * - late and turn taps each from ck in parallel
+     - 9,457
+     - 3,772
+     - 51,030
+   * - no clk RC and the late RC at 0.6 times
+     - 8,629
+     - 3,468
+     - 48,198
+   * - the same with the turn RC at 0.74 times
+     - 8,592
+     - 3,431
+     - 47,732
+   * - ideal sources to the filter, the generator on dummy loads
+     - 12,145
+     - 3,996
+     - 58,594
+
+With the five merged extractions of this revision, the previous and the
+rebuilt generator, run side by side with the ideal-clock deck, read 312.7
+and 326.5 CPU seconds a millisecond, 9,410 and 9,166 time points and 51,219
+and 49,896 iterations, against 87.8 seconds, 6,032 points and 20,818
+iterations with ideal pulse sources. The rebuild cut 2.6 % of the
+iterations, and both stay at 3.7 times the CPU. A Newton iteration costs
+1.4 times as much with the generator in, since its 167 MOS are 31 % of
+the filter's 532.
+
+No edit that keeps the chopper running moved the iterations by more than
+5 %. The generator alone, with lumped line loads over 40 periods, took 306
+time points a period for its phases without the divider. That count fell
+by a quarter at reltol 1e-3 and by a third with chgtol raised tenfold, so
+the points follow the truncation-error bound on the charges of each
+transition. A gate's edge is a curve that the integrator has to follow
+point by point, about 35 to 50 points for each of the seven transition
+events of a period, where a pulse source's ramp takes about 18 between its
+two breakpoints. Neither tolerance was changed, since both also bound the
+filter's own charges.
+
+The goal stays open in ``signoff/pending`` as clock_cost, after the
+generator's two rebuilds and the edits above. The remaining lever is fewer
+transition events a period, with the chopper's break and make inside the
+late event, but even the held divider, the largest cut above, left 2.05
+times the ideal-clock run's iterations, before the generator's devices add
+their share to each iteration.
