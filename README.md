@@ -53,7 +53,7 @@ The filter's ports are listed in the table below.
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.7 V to 1.9 V |
-| inp, inn | input | differential input, 1.4 Vpp full scale, common mode 0.6 V to 1.2 V |
+| inp, inn | input | differential input, 1.4 Vpp full scale, common mode 0.75 V to 0.95 V at full scale and 0.6 V to 1.2 V at up to 0.1 V peak a side |
 | outp, outn | output | differential output, common mode vcmo (vdd/2), load 2 pF per side |
 | clk | input | 128 kHz master clock, duty 45 % to 55 % |
 | rst_n | input | asynchronous reset, active low, released on the next rising clk edge after a falling edge that saw it high |
@@ -99,7 +99,7 @@ drawn by `doc/plots.py` from the same run.
 
 ![Response](doc/response.png)
 
-![lpf_int5 layout](doc/lpf_int5.png)
+![The five integrators](doc/integrators.png)
 
 ## 4. Use
 
@@ -107,7 +107,7 @@ The project needs ngspice (with its Icarus co-simulation library), Python 3
 with numpy, scipy and pytest (matplotlib for `doc/plots.py`), Icarus
 Verilog, Yosys and OpenROAD with the OpenROAD flow scripts at `$FLOW_HOME`
 for lpf_ctrl, KLayout's Python module (klayout), Magic and Netgen for the
-sign-off of the drawn integrator, the SKY130 kit under `$PDK_ROOT`, and the
+sign-off of the drawn integrators, the SKY130 kit under `$PDK_ROOT`, and the
 sign-off command `signoff`. Only a run whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item is listed in
 `signoff/pending`.
@@ -129,10 +129,15 @@ whole sign-off runs with `make signoff`, and one bench at one corner with
 targets (`make review-r1` and so on), recorded in `doc/design_review.rst`.
 Design failures met so far are kept in `doc/failures.rst`.
 
-lpf_int5 is drawn by `layout/lpf_int5.py` into `build/gds/lpf_int5.gds`
-(`make layout`) and signed off on its own in `signoff/lpf_int5.toml`, with
-DRC, LVS, a capacitance extraction and its gain row at every corner.
-`make picture` redraws `doc/lpf_int5.png` from that GDS.
+The five integrators are drawn by one script, `layout/lpf_int.py`, into
+`build/gds/` with a LEF each in `build/lef/` (`make layout`). Each is
+signed off on its own in `signoff/lpf_int1.toml` to `signoff/lpf_int5.toml`,
+with DRC, LVS, a capacitance extraction, its own row at every corner and
+signoff's LEF check. `make merged` writes the netlists that every
+whole-filter run simulates into `build/merged/`: Magic's extraction of each
+integrator with its parallel fingers merged by `lpf/extraction.py`.
+`make picture` redraws `doc/integrators.png` and `doc/lpf_int5.png` from
+the GDS.
 
 `make ctrl` takes lpf_ctrl through the flow's synthesis step and compiles
 its netlist with the kit's cell models into `build/ctrl/lpf_ctrl.vvp`, which
