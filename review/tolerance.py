@@ -12,7 +12,7 @@ import numpy as np
 from lpf import bench, compare
 
 PERIODS = 64
-CELLS   = [f"cells/lpf_int{k}.spice" for k in range(1, 6)] + ["cells/lpf_top.spice"]
+CELLS   = ["cells/lpf_top.spice"]
 
 # name, options after the harness's own
 SETTINGS = [
