@@ -313,6 +313,46 @@ let latch flips through with the previous generator, so 5e-4 is kept until
 longer runs at 1e-3 show no clock fault. .noise stays on Sparse, which is
 the only solver that it accepts.
 
+``make review-tolerance`` was run again with the circuits of commit
+10f3e20, the rebuilt lpf_clkgen and the five merged extractions, five runs
+side by side on a machine shared with two other runs. The table below gives its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver and reltol
+     - CPU per ms
+     - Time points
+     - Difference, mV rms
+   * - KLU, 1e-4
+     - 10.53 min
+     - 70213
+     - reference
+   * - KLU, 2e-4
+     - 9.19 min
+     - 55393
+     - 0.0016
+   * - KLU, 5e-4
+     - 7.38 min
+     - 39233
+     - 0.0035
+   * - KLU, 1e-3
+     - 6.47 min
+     - 29263
+     - 0.0143
+   * - Sparse, 5e-4
+     - 9.94 min
+     - 39153
+     - 0.0034
+
+None of these runs had a clock fault. Reltol 1e-3 now saves 12 % of the
+CPU. The clock bench, which keeps the step control of the whole-filter
+runs, was run at 1e-3 at the three corners in a copy of the project: at
+ff_hot the chopper's break read 0.04 ns against at least 1 ns, a chopper
+edge fell outside the gap and ctrl_slew read 5.7 ns, as the coarser time
+points cut through the edges. The whole-filter runs therefore stay at
+5e-4.
+
 The rebuilt lpf_clkgen was first timed with ``make review-r5`` while its
 decks still held lpf_int5's schematic: 0.2 ms of the full-scale sine at tt,
 gear, reltol 5e-4 and KLU, one thread a run, against the same run with ideal
@@ -535,6 +575,11 @@ The gain_swing miss at ff and 1.7 V is listed as crossing_gain_swing, with
 three level shifts tried in failure note 27. After the larger cascode
 branch of failure note 28 the ota_dc bench alone read 56.8 dB there. The clock bench ran 320
 periods at each crossing with no clock fault, and so did the reset bench.
+The gap column and the other benches predate the rebuilt lpf_clkgen of
+failure note 34, which the clock bench alone ran again at the four
+crossings. It met every clock row there, with gaps of 14.2 ns to 24.5 ns,
+early advances of 4.9 ns or more, breaks of 1.9 ns to 3.1 ns, ctrl_slew
+1.07 ns at most and no clock fault.
 
 4. Offset over mismatch
 =======================

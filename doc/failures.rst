@@ -675,3 +675,19 @@ transition events a period, with the chopper's break and make inside the
 late event, but even the held divider, the largest cut above, left 2.05
 times the ideal-clock run's iterations, before the generator's devices add
 their share to each iteration.
+
+35. Production test reads 8 % high with lpf_int1 drawn
+======================================================
+
+With the five extractions in place, the chopoff bench at tt read 15.33 mV
+at the output for its known 5 mV at lpf_int1's OTA input, against the
+14.185 mV that the capacitor ratios predict, so chop_test moved from 0.998
+in the continuous-integration run of commit 6913454 to 1.081, still within
+0.9 to 1.1. Making every wiring capacitance of lpf_int1's merged extraction
+equal to its mirror's read 1.078, so the layout's asymmetry is not the
+cause. Taking out the 4.0 pF of wiring on the branches' top plates, which
+switch between the summing nodes and vcmi, read 0.997. That wiring takes
+the offset's charge each period beside the drawn capacitors, and the
+expected value counts only the drawn ones. No change was made, since the
+row is met and the chopper removes the offset in normal operation. Both
+edited netlists were run in a copy of the project only.
