@@ -60,9 +60,10 @@ It carries the rows that the specification sets on the model.
 
 Odd integrators transfer in ph1 and even ones in ph2. Capacitor ratios come
 from the node-scaled discrete-time ladder, and the terminations are fully
-delayed branches. lpf_int5 is drawn with a common-centroid capacitor array
-and an interdigitated input pair, and every filter figure marked extracted
-was simulated with its extraction in place of its schematic.
+delayed branches. All five integrators are drawn (section 8), and every
+whole-filter figure was simulated with their extractions in place of their
+schematics, each with its parallel fingers merged. The other blocks are
+simulated as schematics.
 
 2. Ports
 ========
@@ -80,7 +81,8 @@ The filter's ports are listed in the table below.
      - 1.7 V to 1.9 V, one supply for analog and logic
    * - inp, inn
      - input
-     - differential input, 1.4 Vpp full scale, common mode 0.6 V to 1.2 V
+     - differential input, 1.4 Vpp full scale, common mode 0.75 V to
+       0.95 V at full scale and 0.6 V to 1.2 V at up to 0.1 V peak a side
    * - outp, outn
      - output
      - differential output, common mode vcmo (vdd/2), load 2 pF per side
@@ -98,6 +100,14 @@ The filter's ports are listed in the table below.
      - output
      - high once the output has settled after reset or a change of the
        chopper mode
+
+The input range keeps every input switch between 0.4 V and 1.3 V, where the
+switch_resistance row holds the unit switch to 3 kOhm. At full scale each
+input swings 0.35 V about the common mode, which therefore stays within
+0.75 V to 0.95 V. Every bench drives 0.9 V and 50 % duty, and ``make
+review-range`` ran the twotone bench once at ss_cold with 1.2 V and 45 %
+and once at ff_hot with 0.6 V and 55 %, within the limits of every row
+that the twotone bench carries (the design review, section 6).
 
 3. Modes
 ========
@@ -144,12 +154,13 @@ including pulses shorter than a period and a pin toggled every period.
 ==========
 
 Every figure below comes from the continuous-integration run of commit
-70c314f on a clean clone (``signoff run signoff/lpf.toml`` and ``signoff
-run signoff/lpf_int5.toml``), and each row names the bench that made it. Rows
-from the model are marked so, noise is an estimate from .noise of lpf_ota
-and the sampled-data budget, and every whole-filter bench simulates the
-transistors of every block with lpf_int5's extraction in place of its
-schematic and lpf_ctrl's synthesized netlist in Icarus. The rows of the
+dbecf78 on a clean clone (``signoff run`` of ``signoff/lpf.toml`` and of
+``signoff/lpf_int1.toml`` to ``signoff/lpf_int5.toml``), and each row names
+the bench that made it and what it simulated. Rows from the model are
+marked so, noise is an estimate from .noise of lpf_ota and the sampled-data
+budget, and every whole-filter bench simulates the transistors of every
+block with the five integrators' merged extractions in place of their
+schematics and lpf_ctrl's synthesized netlist in Icarus. The rows of the
 specification are given in the table below. Where a bench runs on fewer
 corners, or over mismatch samples, the worst sample is shown.
 
@@ -160,7 +171,35 @@ design, are given in the table below.
 
 .. include:: results_design.rst
 
-5. Noise
+5. Output timing
+================
+
+The output is a sampled-data signal. Odd integrators transfer in ph1, so
+lpf_int5's outputs take their new value after the rising clk edge, and
+after the falling edge they depart from the held value and return to it.
+Every bench reads one sample a period, a sixteenth of a period before the
+rising edge, at the end of ph2. The tables below give, for each clk edge, the change of the
+held value, the largest excursion from it, the time after the edge at which
+the output stays within 1 mV of it, and the valid window left from then to
+the next edge, over the last 255 periods of the twotone run and the last
+256 of the full-scale run. A sampling instant or a smoothing stage placed in
+the valid window reads the settled output.
+
+The twotone bench of the run of section 4, 1 kHz and 8 kHz at 0.05 V a
+side each, gives the figures in the table below.
+
+.. include:: results_timing.rst
+
+The full-scale sine gives the figures in the table below. The tt column
+comes from the run of section 4, and ss_cold and ff_hot from ``make
+fullscale-corners`` on commit 4a50f2c, whose circuits and benches are those
+of that run. The supply power is the current from vdd times vdd. lpf_ctrl
+is simulated through d_cosim, whose cells draw nothing from vdd, so its
+share is not in these figures.
+
+.. include:: results_fullscale.rst
+
+6. Noise
 ========
 
 The in-band noise is estimated from .noise of lpf_ota at each corner,
@@ -177,7 +216,7 @@ more at each corner, because it also carries the input error that appears
 at each OTA's output and is sampled by the neighbouring branches. Its
 dynamic range is the one the specification judges.
 
-6. Curves
+7. Curves
 =========
 
 The curves are drawn by ``doc/plots.py`` from the run of section 4. The
@@ -185,6 +224,12 @@ response of the model at each corner, with the transistor figures at 1 kHz
 and 8 kHz, is shown below.
 
 .. image:: response.png
+
+The passband of the model from 100 Hz to 3.4 kHz in steps of 100 Hz, with
+the transistor gains at 1 kHz from the twotone bench and the full-scale
+gain at tt, is shown below on a scale of 0.5 dB.
+
+.. image:: passband.png
 
 The spectrum of the full-scale output at tt, over the last 256 clock periods
 of the 3 ms run with the fitted start-up ringing taken out, is shown below.
@@ -195,11 +240,23 @@ The noise budget's shares at the three corners are shown below.
 
 .. image:: noise.png
 
-The drawn lpf_int5 is shown below.
+8. Layout
+=========
 
-.. image:: lpf_int5.png
+Each integrator is drawn by ``layout/lpf_int.py`` with the same placement of
+the OTA, the CMFB and the switches, the input pair in common centroid with
+few wide fingers, and its own MIM arrays in a common-centroid placement with
+a ring of dummy units. Every port is labelled on metal in the top cell, and
+each integrator has a LEF written from its layout.
 
-7. Open items
+.. include:: results_layout.rst
+
+The five drawn integrators, lpf_int1 to lpf_int5 from left to right at one
+scale, are shown below.
+
+.. image:: integrators.png
+
+9. Open items
 =============
 
 The items below are not met or not yet built, each with its reason, as

@@ -253,7 +253,7 @@ runs are design-review make targets outside it.
      - CI at 25 minutes or less after the run-cost and drawing work,
        judged by a timed clean-clone run. No clocked wake counter.
      - Timed clean-clone run recorded in section 5 with its three longest
-       runs.
+       runs: 25.8 minutes on commit dbecf78, missed, listed as ci_time.
    * - W4
      - Through d_cosim lpf_ctrl's cells draw nothing from vdd, so a standby
        row and a current table would miss its leakage.
@@ -617,9 +617,45 @@ The run before it, with the two configurations one after the other, took
 follows the total CPU rather than one run. The full-scale run alone took
 29.6 minutes of it, with the larger extraction of failure note 28, the
 three twotone runs about 19 minutes each and the six offset samples 8 to
-10 minutes each. The planted faults then took 3.8 minutes. The plan's
-remedy, a netlist of lpf_int5 with its parallel fingers merged for the
-filter runs, is not built.
+10 minutes each. The planted faults then took 3.8 minutes. The
+clean-clone run of commit 6913454 at review took 32.0 minutes and 198 CPU
+minutes.
+
+With the five drawn integrators, their merged extractions in every filter
+run and the rebuilt lpf_clkgen, the clean-clone run of commit 10f3e20 took
+27.3 minutes and 182.6 CPU minutes (user and system). The full-scale run
+set its length: it started 1.1 minutes in, ran 24.0 minutes beside the
+others, and the planted faults of ``signoff/lpf.toml`` took 2.2 minutes
+after it. For the first 5 minutes the five integrators' configurations and
+the tests competed with the filter's runs for the cores, so ``.ci/run`` now
+starts every configuration but the filter's, and the tests, at nice 10.
+The clean-clone run of commit dbecf78 with that change took 25.8 minutes
+and 176.0 CPU minutes, against the 25 minutes of the plan. It ended SIGNOFF
+OPEN on ``signoff/lpf.toml`` (release_cm, listed), SIGNOFF PASS on
+``signoff/lpf_int1.toml`` to ``signoff/lpf_int5.toml``, and its 224 tests
+passed. The table below gives its three longest runs, from the times of
+their run folders' files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+   * - fullscale at tt
+     - 23.1 minutes
+   * - twotone at ss_cold, tt and ff_hot, side by side
+     - 16.0 to 17.2 minutes each
+   * - offset, the first four samples side by side
+     - 8.7 to 9.5 minutes each
+
+The length is now the full-scale run (0.6 minutes of build before it, 23.1
+minutes, 2.1 minutes of planted faults after it), while the machine holds
+about 6.8 busy cores on average, so a shorter full-scale run alone would
+leave the total CPU near 22 minutes of 8 cores. By their run times, the
+whole-filter runs take about three quarters of the CPU, and each costs 3.7
+times its ideal-clock run (section 2), so the clock generator's cost
+(clock_cost) is what keeps the run above 25 minutes. The miss stays in
+``signoff/pending`` as ci_time.
 
 6. Input common mode and clock duty
 ===================================

@@ -63,9 +63,10 @@ The filter's ports are listed in the table below.
 ## 3. Results
 
 The figures below come from the continuous-integration run of commit
-70c314f on a clean clone (`signoff run signoff/lpf.toml` and `signoff run
-signoff/lpf_int5.toml`). Every whole-filter bench simulates the transistors
-of every block, with the drawn lpf_int5 extracted and lpf_ctrl's synthesized
+dbecf78 on a clean clone (`signoff run` of `signoff/lpf.toml` and of
+`signoff/lpf_int1.toml` to `signoff/lpf_int5.toml`). Every whole-filter
+bench simulates the transistors of every block, with the five drawn
+integrators extracted (parallel fingers merged) and lpf_ctrl's synthesized
 netlist in Icarus. Noise is an estimate from .noise of lpf_ota and the
 sampled-data budget, and the dynamic range and the attenuation marked model
 come from the real-number model at the same corner. The rows of the
@@ -74,17 +75,17 @@ with its source, is in the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| gain_1k (dB) | -0.5 to 0.5 | -0.027 | -0.037 | -0.018 | transistors |
+| gain_1k (dB) | -0.5 to 0.5 | -0.010 | -0.013 | -0.006 | transistors |
 | atten_8k (dB) | 35 or more | 41.18 | 41.18 | 41.18 | model |
-| function, attenuation at 8 kHz (dB) | 35 or more | 41.17 | 41.16 | 41.17 | transistors |
+| function, attenuation at 8 kHz (dB) | 35 or more | 41.12 | 41.12 | 41.11 | transistors |
 | noise (uVrms) | 60 or less | 32.2 | 28.8 | 35.9 | estimate |
-| thd (dBc) | -60 or less | -89.4 | | | transistors |
-| offset, worst of 6 samples (mV) | 2 or less | 0.193 | | | transistors |
+| thd (dBc) | -60 or less | -90.6 | | | transistors |
+| offset, worst of 6 samples (mV) | 2 or less | 0.482 | | | transistors |
 | power (mW) | 0.65 or less | 0.585 | | | transistors |
-| function_tt, full-scale gain (dB) | -0.5 to 0.5 | -0.028 | | | transistors |
+| function_tt, full-scale gain (dB) | -0.5 to 0.5 | -0.010 | | | transistors |
 | dr (dB) | 78 or more | 83.4 | 84.4 | 82.5 | model |
 | dr_stretch (dB) | 82 or more | 83.4 | 84.4 | 82.5 | model |
-| agreement, model against transistors at 1 kHz (dB) | 0.2 or less | 0.024 | 0.014 | 0.036 | model and transistors |
+| agreement, model against transistors at 1 kHz (dB) | 0.2 or less | 0.042 | 0.038 | 0.048 | model and transistors |
 | loop_pm (deg) | 60 or more | 74.4 | 78.4 | 71.6 | schematic |
 | cm_pm (deg) | 45 or more | 74.5 | 73.5 | 75.1 | schematic |
 | startup, bias ratio | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | schematic |
@@ -92,9 +93,12 @@ with its source, is in the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 | slack_slow, slack_fast (ns) | 0 or more | 2.995, 0.299 | | | flow |
 
 Two rows of the design stay open in `signoff/pending`, each after three
-recorded attempts. release_cm reads 1.47 to 2.25 mV against 1 mV (failure
+recorded attempts. release_cm reads 1.62 to 2.21 mV against 1 mV (failure
 note 21), and the OTA's gain at full swing with ff devices at 1.7 V and
-70 C reads 56.8 dB against 60 dB (failure note 27). The response below was
+70 C reads 56.8 dB against 60 dB (failure note 27). Two goals of the plan
+stay open there too: whole-filter runs with lpf_clkgen cost 3.7 times the
+ideal-clock run against 1.5 (failure note 34), and CI took 25.8 minutes
+against 25. The response below was
 drawn by `doc/plots.py` from the same run.
 
 ![Response](doc/response.png)
@@ -113,8 +117,8 @@ signed off. SIGNOFF OPEN means that every failing item is listed in
 `signoff/pending`.
 
 The main job simulates the full-scale sine through the filter at the
-typical corner (about 25 minutes of one core with the extraction) and
-prints its results:
+typical corner (23 minutes of one core in CI, with the five extractions)
+and prints its results:
 
     make filter
 
