@@ -1,6 +1,6 @@
-======================
+=======================
 Imari-lowpass datasheet
-======================
+=======================
 
 1. Design
 =========

@@ -1,6 +1,6 @@
-=============================
+==============================
 Design review of imari-lowpass
-=============================
+==============================
 
 1. Findings and their coverage
 ==============================

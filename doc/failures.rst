@@ -1,6 +1,6 @@
-===================
+====================
 Design failure notes
-===================
+====================
 
 Each note gives what was seen, its cause and the fix.
 
@@ -55,7 +55,7 @@ induced barrier lowering skewed its current ratio. The p-side core now uses
 L = 2 um (0.84 of typical), with a larger pair and tail, for 0.320 us.
 
 7. Cascode on the core diode left saturation at ff_hot
-=====================================================
+======================================================
 
 The diode's source-gate voltage is only 0.18 V at ff_hot, which put its
 low-voltage cascode in triode. The cascode was dropped and the core
@@ -234,7 +234,7 @@ release_cm therefore needs a change in lpf_cmfb, for example smaller or
 charge-compensated top-plate switches, or a larger sense capacitor.
 
 22. Latches flipped in the first step of a clock edge (cause of note 18)
-=======================================================================
+========================================================================
 
 A probe of the whole filter (tt, gear, reltol 5e-4, KLU) at the first runt
 chopper state, two periods after release, showed the divider's slave latch
@@ -379,7 +379,7 @@ read 56.8 dB at that crossing, with 137 mV of load margin at the quiescent
 point. The same current on the old units had read 53.7 dB.
 
 28. Integrators slew at ss_cold
-==============================
+===============================
 
 ``make review-r6`` compared I2's samples at 45 % duty with a run whose
 phases are ten times longer. Its first form stepped the input by 0.525 V
@@ -423,7 +423,7 @@ triples the chopped share.
 
 The budget is left as it is, so the noise row keeps its figures. The
 dynamic-range rows are judged on the model, which carries both paths.
-=======
+=====================================================================
 The goal was set at 1.58 mV at ss_cold, the figure that tt read with the
 same run, where the full-scale THD is -76.5 dBc. The 0.01 % of I2's peak
 (60 uV) in the plan, section 6, is a budget for linear settling, and the
@@ -509,7 +509,7 @@ ss_cold it read thd -82.29 dBc (-61.5 dBc before) and gain_fs -0.037 dB.
 The gain at the crossing rose by 0.5 dB only, so note 27 stays open.
 
 29. Noise budget and model weight three paths differently (open)
-=========================================================
+================================================================
 30. Review runs R2 and R6 simulated lpf_int5's schematic
 ========================================================
 

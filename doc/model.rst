@@ -1,6 +1,6 @@
-==========================
+===============================
 Real-number model of the filter
-==========================
+===============================
 
 1. Design
 =========
