@@ -37,15 +37,23 @@ DETAIL_EDGE = 3400.0
 # ---------------------------------------------------------------------------
 # Frequency response
 # ---------------------------------------------------------------------------
-def response(spec, output):
-    figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
+def model_sweeps(spec, step, edge):
+    """(corner, frequencies, gains) of the model at each corner of the run."""
+    sweeps = []
     with tempfile.TemporaryDirectory() as folder:
         for corner in CORNERS:
             run = spec / f"model/{corner}"
             parameters = model.read_parameters(run / "model.parameters")
             frequencies, gains = model.passband(Path(folder), parameters, bench.netlist_coefficients(run),
-                                                step=MODEL_STEP, edge=MODEL_EDGE)
-            axis.semilogx(frequencies, gains, lw=1, label=f"model, {corner}")
+                                                step=step, edge=edge)
+            sweeps.append((corner, frequencies, gains))
+    return sweeps
+
+
+def response(spec, output):
+    figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
+    for corner, frequencies, gains in model_sweeps(spec, MODEL_STEP, MODEL_EDGE):
+        axis.semilogx(frequencies, gains, lw=1, label=f"model, {corner}")
     for corner in CORNERS:
         found = datasheet.printed(spec / f"twotone/{corner}/command.log")
         axis.semilogx([1000, 8000], [found["gain_1k_db"], -found["atten_8k_db"]], MARKERS[corner], color="black",
@@ -61,13 +69,8 @@ def response(spec, output):
 
 def passband(spec, output):
     figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
-    with tempfile.TemporaryDirectory() as folder:
-        for corner in CORNERS:
-            run = spec / f"model/{corner}"
-            parameters = model.read_parameters(run / "model.parameters")
-            frequencies, gains = model.passband(Path(folder), parameters, bench.netlist_coefficients(run),
-                                                step=DETAIL_STEP, edge=DETAIL_EDGE)
-            axis.plot(frequencies / 1e3, gains, lw=1, label=f"model, {corner}")
+    for corner, frequencies, gains in model_sweeps(spec, DETAIL_STEP, DETAIL_EDGE):
+        axis.plot(frequencies / 1e3, gains, lw=1, label=f"model, {corner}")
     for corner in CORNERS:
         found = datasheet.printed(spec / f"twotone/{corner}/command.log")
         axis.plot([1.0], [found["gain_1k_db"]], MARKERS[corner], color="black", fillstyle="none",
