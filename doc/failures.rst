@@ -654,7 +654,7 @@ rebuilt generator, run side by side with the ideal-clock deck, read 312.7
 and 326.5 CPU seconds a millisecond, 9,410 and 9,166 time points and 51,219
 and 49,896 iterations, against 87.8 seconds, 6,032 points and 20,818
 iterations with ideal pulse sources. The rebuild cut 2.6 % of the
-iterations, and both stay at 3.7 times the CPU. A Newton iteration costs
+iterations, and the two read 3.6 and 3.7 times the CPU. A Newton iteration costs
 1.4 times as much with the generator in, since its 167 MOS are 31 % of
 the filter's 532.
 
