@@ -605,6 +605,28 @@ note 28 and lpf_ctrl.
      - 0.735 mV
      - 2 mV
 
+At review, ``make offset-mc`` on commit 6913454, with the larger cascode
+branch and lpf_ctrl, read a mean of -0.043 mV, a sigma of 0.147 mV and a
+worst magnitude of 0.466 mV. It was run again with the circuits of commit
+dbecf78, the rebuilt lpf_clkgen and the five merged extractions, eight
+samples at a time on 8 cores with no other run, in 21.9 minutes and 159.7
+CPU minutes. The table below gives that run. Every sample had clock_faults
+0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Samples
+     - Mean
+     - Sigma
+     - Worst magnitude
+     - Limit
+   * - 30
+     - -0.145 mV
+     - 0.189 mV
+     - 0.506 mV
+     - 2 mV
+
 5. Continuous integration time
 ==============================
 
