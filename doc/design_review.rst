@@ -676,8 +676,10 @@ about 6.8 busy cores on average, so a shorter full-scale run alone would
 leave the total CPU near 22 minutes of 8 cores. By their run times, the
 whole-filter runs take about three quarters of the CPU, and each costs 3.7
 times its ideal-clock run (section 2), so the clock generator's cost
-(clock_cost) is what keeps the run above 25 minutes. The miss stays in
-``signoff/pending`` as ci_time.
+(clock_cost) is what keeps the run above 25 minutes. The clean-clone run
+of commit 2a3bc08, whose changes since dbecf78 are documents and a plotting
+script that CI does not run, took 26.3 minutes and 179.8 CPU minutes with
+the same verdicts. The miss stays in ``signoff/pending`` as ci_time.
 
 6. Input common mode and clock duty
 ===================================
