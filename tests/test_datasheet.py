@@ -87,3 +87,12 @@ def test_layout_table_fails_on_a_missing_report_or_size(tmp_path):
     report(tmp_path, "lpf_int5", size="")
     with pytest.raises(datasheet.DatasheetError, match="no LEF size"):
         datasheet.layout_table(tmp_path)
+
+
+def test_locked_rows_need_the_lock_only_where_one_is_included(tmp_path):
+    config = tmp_path / "block.toml"
+    config.write_text('name = "block"\n[[spec]]\nname = "own"\nfigure = "b.x"\nmax = 1\n')
+    assert datasheet.rows(config, locked=True, includes_lock=False) == []
+    assert [row["name"] for row in datasheet.rows(config, locked=False)] == ["own"]
+    with pytest.raises(datasheet.DatasheetError, match="includes no limits file"):
+        datasheet.rows(config, locked=True)
