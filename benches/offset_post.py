@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# offset_post.py   Output offset over the last 32 chopper periods
+# offset_post.py   Output offset and half-clock chopper residue
 # ---------------------------------------------------------------------------
 
 from lpf import bench, offset
+
+RESIDUE = 64                 # clock periods, one sample each
 
 
 def main():
@@ -14,6 +16,11 @@ def main():
     signed = offset.window_mean(times[keep], difference, 2 * bench.PERIOD, periods=32)
     print(f"offset_signed_mv = {signed * 1e3:.4f}")
     print(f"offset_mv = {offset.output_offset(times[keep], difference, 2 * bench.PERIOD, periods=32) * 1e3:.4f}")
+
+    # Half-clock tone left by the chopper, at the ladder's sampling instants
+    count = int((times[-1] - bench.RELEASE) / bench.PERIOD)
+    samples = bench.ladder_samples(times, columns[:, :2], count)[-RESIDUE:]
+    print(f"residue_mv = {offset.chopper_residue(samples[:, 0] - samples[:, 1]) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

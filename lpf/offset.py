@@ -48,6 +48,24 @@ def output_offset(times, values, chopper_period, periods=32):
     return abs(window_mean(times, values, chopper_period, periods))
 
 
+def chopper_residue(samples):
+    """Amplitude of the half-clock tone in one sample a clock period."""
+    try:
+        samples = np.asarray(samples, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"samples are not numeric: {error}") from None
+    if samples.ndim != 1:
+        raise ValueError("samples must be one-dimensional")
+    if samples.size < 2 or samples.size % 2:
+        raise ValueError(f"{samples.size} samples, needs an even count of at least 2")
+    if not np.all(np.isfinite(samples)):
+        raise ValueError("samples hold NaN or inf")
+
+    # An even count of samples cancels the mean exactly
+    signs = np.where(np.arange(samples.size) % 2, -1.0, 1.0)
+    return float(abs(np.mean(samples * signs)))
+
+
 def worst(values):
     """Largest magnitude in a list of figures."""
     try:

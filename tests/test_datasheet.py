@@ -59,6 +59,28 @@ def test_timing_table_in_column_order_and_missing_figure(tmp_path):
         datasheet.timing_table(logs, "test")
 
 
+def sample(spec, number, text):
+    folder = spec / "offset" / f"tt_sample_{number}"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(text)
+
+
+def test_residue_table_in_sample_order(tmp_path):
+    for number, residue in ((10, 0.5), (2, 2.2069), (1, 0.6656)):
+        sample(tmp_path, number, f"clock_faults = 0\noffset_signed_mv = -0.0016\nresidue_mv = {residue}\n")
+    text = datasheet.residue_table(tmp_path)
+    assert text.index("   * - 1\n") < text.index("   * - 2\n") < text.index("   * - 10\n")
+    assert "     - -0.002\n     - 2.207" in text
+
+
+def test_residue_table_fails_without_samples_or_figure(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no sample"):
+        datasheet.residue_table(tmp_path)
+    sample(tmp_path, 1, "offset_signed_mv = 0.1\n")
+    with pytest.raises(datasheet.DatasheetError, match="residue_mv"):
+        datasheet.residue_table(tmp_path)
+
+
 def report(folder, cell, size="634.15 by 737.93 um", drc="pass"):
     path = folder / cell / "report.json"
     path.parent.mkdir(parents=True, exist_ok=True)

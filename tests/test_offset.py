@@ -60,6 +60,33 @@ def test_worst(values, expected):
 
 
 # ---------------------------------------------------------------------------
+# Half-clock residue
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("first", [1.3e-3, -1.3e-3])
+def test_residue_of_a_square_on_an_offset(first):
+    samples = 0.4e-3 + first * (-1.0) ** np.arange(64)
+    assert offset.chopper_residue(samples) == pytest.approx(1.3e-3, rel=1e-12)
+
+
+def test_residue_ignores_a_tone_on_whole_cycles():
+    index = np.arange(64)
+    samples = 0.1 * np.sin(2 * np.pi * index / 32) + 2e-3 * (-1.0) ** index
+    assert offset.chopper_residue(samples) == pytest.approx(2e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("samples, message", [
+    ([1.0, 2.0, 3.0], "even count"),
+    ([], "even count"),
+    ([1.0, math.nan], "NaN or inf"),
+    ([[1.0, 2.0]], "one-dimensional"),
+    (["a", "b"], "not numeric"),
+])
+def test_residue_refuses(samples, message):
+    with pytest.raises(ValueError, match=message):
+        offset.chopper_residue(samples)
+
+
+# ---------------------------------------------------------------------------
 # Refused input
 # ---------------------------------------------------------------------------
 def test_record_shorter_than_window():
