@@ -679,7 +679,37 @@ times its ideal-clock run (section 2), so the clock generator's cost
 (clock_cost) is what keeps the run above 25 minutes. The clean-clone run
 of commit 2a3bc08, whose changes since dbecf78 are documents and a plotting
 script that CI does not run, took 26.3 minutes and 179.8 CPU minutes with
-the same verdicts. The miss stays in ``signoff/pending`` as ci_time.
+the same verdicts. The clean-clone run of commit 2552e6b took 25.2 minutes.
+
+A continuous-integration run of the submitted work then failed, after 31
+minutes, on ``signoff/lpf_int1.toml`` and ``signoff/lpf_int5.toml``, whose
+lossy integrator benches ran past their 20-minute time-outs at nice 10
+(failure note 36). ``.ci/run`` now runs the five drawn blocks' configurations
+and the tests one after another in two queues beside the filter's, at the
+same priority. The clean-clone run of commit f6a2c19 took 24.98 minutes and
+164.4 CPU minutes (user and system). It ended SIGNOFF OPEN on
+``signoff/lpf.toml`` (release_cm, listed), SIGNOFF PASS on
+``signoff/lpf_int1.toml`` to ``signoff/lpf_int5.toml``, and its 225 tests
+passed. The two queues ended 6.9 and 2.2 minutes into the sign-off, and the
+tests took 35 seconds against 5.7 minutes at nice 10. The table below gives
+its three longest runs, from the times of their run folders' files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+   * - fullscale at tt
+     - 22.4 minutes
+   * - twotone at ss_cold, tt and ff_hot, side by side
+     - 15.5 to 16.2 minutes each
+   * - offset, the first four samples side by side
+     - 8.6 to 9.4 minutes each
+
+The full-scale run still sets the length (0.5 minutes of packages and build
+before it, 22.4 minutes, 1.8 minutes of planted faults after it), and the
+run met the 25 minutes by 1.5 seconds, a margin far smaller than the
+spread between the runs above.
 
 6. Input common mode and clock duty
 ===================================
@@ -729,3 +759,46 @@ common mode at full scale to 0.75 V to 0.95 V and keeps 0.6 V to 1.2 V for
 inputs of up to 0.1 V peak a side. No full-scale run at the ends of that
 narrower range was made.
 
+
+7. Whole-filter records read by eye
+===================================
+
+The records of every whole-filter run of the clean-clone run of commit
+f6a2c19 were plotted and read: fullscale at tt, twotone at the three
+corners, the six offset samples, reset at the three corners and both
+chopoff runs. The plots showed the differential output over the whole run,
+the output common mode, the last three periods point by point, and the
+control lines that each bench records over the first 0.3 ms. For the reset
+bench they showed each integrator's differential output and its common mode
+against vcmo. The list below gives what was read.
+
+#. The output common mode starts near 1.7 V in reset and settles to half
+   the supply within about 0.1 ms. After that the full-scale run holds it
+   at 0.901 V to 0.904 V at the sampling instants and at 0.886 V to
+   0.924 V between the edges.
+#. reset falls once, on the release edge. cha is high and chb low in reset
+   and with chop_off high, and they alternate every period otherwise.
+   ready rises once, 1.94 ms into the full-scale run, and holds.
+#. The full-scale output's samples peak at 0.716 V in the first cycle and
+   0.699 V in the last, the start-up ringing that the THD fit takes out.
+   In each period the output steps after the rising clk edge and makes an
+   excursion after the falling one, as section 5 of the datasheet gives
+   them, and holds flat between them.
+#. In the reset runs every integrator's common mode is within about 10 mV
+   of vcmo from about 80 us into reset, apart from the spikes at the clock
+   edges, and each differential output is held within 2.6 mV of zero from
+   100 us on at all three corners. After release the common modes move by
+   the 1.6 mV to 2.2 mV that the open release_cm row reads.
+#. The offset samples show a tone at half the clock, a square whose sign
+   alternates from one period to the next, of 0.48 mV to 2.21 mV
+   amplitude, on top of the mean that the offset row judges. It had not
+   been reported. ``benches/offset_post.py`` now prints it as residue_mv,
+   and the datasheet gives it in section 5. No limit of the specification
+   or of the plan covers it.
+#. In both chopoff runs cha stays high and chb low from the first period
+   after chop_off rises, and the output moves to its un-chopped offset as
+   a step response, with no excursion beyond the 2 mV edges that every
+   period shows in these runs.
+
+The layouts' GDS, the clock bench's record and the planted faults' records
+were not read this way.

@@ -691,3 +691,18 @@ the offset's charge each period beside the drawn capacitors, and the
 expected value counts only the drawn ones. No change was made, since the
 row is met and the chopper removes the offset in normal operation. Both
 edited netlists were run in a copy of the project only.
+
+36. Drawn blocks' benches starved in continuous integration
+===========================================================
+
+A continuous-integration run of the submitted work ended SIGNOFF FAIL on
+``signoff/lpf_int1.toml`` and ``signoff/lpf_int5.toml``. At tt the lossy
+integrator bench of each had not finished after its 20 minutes, while the
+same bench of lpf_int1 alone at tt takes 105 seconds. ``.ci/run`` had
+started every configuration but the filter's at nice 10, and under the
+filter's whole-filter runs at nice 0 on every core such a process gets
+about a tenth of a core's share. The local runs had passed only because
+the filter's runs left gaps. The priorities are gone. The drawn blocks and
+the tests now run one after another in two queues beside the filter, so
+that at most two of them compete with the filter's runs, one queue on
+fewer than 6 cores, and after the filter on fewer than 3.
