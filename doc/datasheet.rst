@@ -154,7 +154,7 @@ including pulses shorter than a period and a pin toggled every period.
 ==========
 
 Every figure below comes from the continuous-integration run of commit
-dbecf78 on a clean clone (``signoff run`` of ``signoff/lpf.toml`` and of
+fa0d6ac on a clean clone (``signoff run`` of ``signoff/lpf.toml`` and of
 ``signoff/lpf_int1.toml`` to ``signoff/lpf_int5.toml``), and each row names
 the bench that made it and what it simulated. Rows from the model are
 marked so, noise is an estimate from .noise of lpf_ota and the sampled-data

@@ -252,8 +252,10 @@ runs are design-review make targets outside it.
      - major
      - CI at 25 minutes or less after the run-cost and drawing work,
        judged by a timed clean-clone run. No clocked wake counter.
-     - Timed clean-clone run recorded in section 5 with its three longest
-       runs: 25.8 minutes on commit dbecf78, missed, listed as ci_time.
+     - Timed clean-clone runs recorded in section 5 with their three
+       longest runs: 25.8 minutes on commit dbecf78, then, with the drawn
+       blocks queued beside the filter, 24.98 minutes on f6a2c19 and 23.9
+       minutes on fa0d6ac, met.
    * - W4
      - Through d_cosim lpf_ctrl's cells draw nothing from vdd, so a standby
        row and a current table would miss its leakage.
@@ -710,6 +712,16 @@ The full-scale run still sets the length (0.5 minutes of packages and build
 before it, 22.4 minutes, 1.8 minutes of planted faults after it), and the
 run met the 25 minutes by 1.5 seconds, a margin far smaller than the
 spread between the runs above.
+
+The clean-clone run of commit fa0d6ac, which adds the offset bench's
+half-clock residue and its tests, took 23.9 minutes and 163.4 CPU minutes
+with the same verdicts and 235 tests passed. Its full-scale run took 21.1
+minutes, its twotone runs 15.6 to 17.0 minutes and its first four offset
+samples 8.3 to 8.5 minutes, and the two queues ended 7.0 and 2.0 minutes
+into the sign-off. With both queued runs at or under 25 minutes, ci_time
+has left ``signoff/pending``. The length still rests on the full-scale run,
+whose cost is the open clock_cost goal, so the next modes' runs will need
+that goal or more cores.
 
 6. Input common mode and clock duty
 ===================================

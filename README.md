@@ -63,7 +63,7 @@ The filter's ports are listed in the table below.
 ## 3. Results
 
 The figures below come from the continuous-integration run of commit
-dbecf78 on a clean clone (`signoff run` of `signoff/lpf.toml` and of
+fa0d6ac on a clean clone (`signoff run` of `signoff/lpf.toml` and of
 `signoff/lpf_int1.toml` to `signoff/lpf_int5.toml`). Every whole-filter
 bench simulates the transistors of every block, with the five drawn
 integrators extracted (parallel fingers merged) and lpf_ctrl's synthesized
@@ -95,11 +95,11 @@ with its source, is in the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 Two rows of the design stay open in `signoff/pending`, each after three
 recorded attempts. release_cm reads 1.62 to 2.21 mV against 1 mV (failure
 note 21), and the OTA's gain at full swing with ff devices at 1.7 V and
-70 C reads 56.8 dB against 60 dB (failure note 27). Two goals of the plan
-stay open there too: whole-filter runs with lpf_clkgen cost 3.7 times the
-ideal-clock run against 1.5 (failure note 34), and CI took 25.8 minutes
-against 25. The response below was
-drawn by `doc/plots.py` from the same run.
+70 C reads 56.8 dB against 60 dB (failure note 27). One goal of the plan
+stays open there too: whole-filter runs with lpf_clkgen cost 3.7 times the
+ideal-clock run against 1.5 (failure note 34). The same run took 23.9
+minutes on 8 cores, within the plan's 25. The response below was drawn by
+`doc/plots.py` from the same run.
 
 ![Response](doc/response.png)
 
