@@ -674,7 +674,11 @@ generator's two rebuilds and the edits above. The remaining lever is fewer
 transition events a period, with the chopper's break and make inside the
 late event, but even the held divider, the largest cut above, left 2.05
 times the ideal-clock run's iterations, before the generator's devices add
-their share to each iteration.
+their share to each iteration. At 1.4 times the CPU an iteration, the goal
+leaves the generator 1.07 times the ideal-clock run's iterations. A
+generator of 60 MOS would cost about 1.16 times an iteration by the same
+count of devices and leave it 1.3 times, still below the 2.05 of the held
+divider.
 
 35. Production test reads 8 % high with lpf_int1 drawn
 ======================================================
