@@ -201,12 +201,12 @@ share is not in these figures.
 
 The chopper moves each OTA's offset to 64 kHz, half the clock, and at the
 output it appears as a tone whose sign alternates from one sample to the
-next. It is not part of the offset row, which
-averages whole chopper periods. The offset bench reads its amplitude from
-the last 64 samples of each mismatch sample at tt. The figures of the run of
-section 4 are given in the table below. The largest amplitude is about
-50 dB below the full-scale peak of 0.7 V, and a stage that averages two
-consecutive samples removes the tone.
+next. It is not part of the offset row, which averages whole chopper
+periods. The offset bench reads its amplitude from the last 64 samples of
+each mismatch sample at tt. The figures of the run of section 4 are given
+in the table below. The largest amplitude is about 50 dB below the
+full-scale peak of 0.7 V, and a stage that averages two consecutive samples
+removes the tone.
 
 .. include:: results_residue.rst
 

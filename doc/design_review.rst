@@ -254,8 +254,8 @@ runs are design-review make targets outside it.
        judged by a timed clean-clone run. No clocked wake counter.
      - Timed clean-clone runs recorded in section 5 with their three
        longest runs: 25.8 minutes on commit dbecf78, then, with the drawn
-       blocks queued beside the filter, 24.98 minutes on f6a2c19 and 23.9
-       minutes on fa0d6ac, met.
+       blocks queued beside the filter, 24.98 minutes on f6a2c19, 23.9
+       minutes on fa0d6ac and 24.8 minutes on afe9efa, met.
    * - W4
      - Through d_cosim lpf_ctrl's cells draw nothing from vdd, so a standby
        row and a current table would miss its leakage.
@@ -718,8 +718,11 @@ half-clock residue and its tests, took 23.9 minutes and 163.4 CPU minutes
 with the same verdicts and 235 tests passed. Its full-scale run took 21.1
 minutes, its twotone runs 15.6 to 17.0 minutes and its first four offset
 samples 8.3 to 8.5 minutes, and the two queues ended 7.0 and 2.0 minutes
-into the sign-off. With both queued runs at or under 25 minutes, ci_time
-has left ``signoff/pending``. The length still rests on the full-scale run,
+into the sign-off. The clean-clone run of commit afe9efa, whose change
+names each log of ``.ci/run`` in one place, took 24.8 minutes and 165.4 CPU
+minutes with the same verdicts, its full-scale run 21.9 minutes. With the
+three queued runs at or under 25 minutes, by 1.5 seconds to 1.1 minutes,
+ci_time has left ``signoff/pending``. The length still rests on the full-scale run,
 whose cost is the open clock_cost goal, so the next modes' runs will need
 that goal or more cores.
 

@@ -677,7 +677,7 @@ times the ideal-clock run's iterations, before the generator's devices add
 their share to each iteration. At 1.4 times the CPU an iteration, the goal
 leaves the generator 1.07 times the ideal-clock run's iterations. A
 generator of 60 MOS would cost about 1.16 times an iteration by the same
-count of devices and leave it 1.3 times, still below the 2.05 of the held
+count of devices and leave it 1.3 times, against the 2.05 of the held
 divider.
 
 35. Production test reads 8 % high with lpf_int1 drawn
@@ -705,8 +705,8 @@ integrator bench of each had not finished after its 20 minutes, while the
 same bench of lpf_int1 alone at tt takes 105 seconds. ``.ci/run`` had
 started every configuration but the filter's at nice 10, and under the
 filter's whole-filter runs at nice 0 on every core such a process gets
-about a tenth of a core's share. The local runs had passed only because
-the filter's runs left gaps. The priorities are gone. The drawn blocks and
+about a tenth of a core's share. The local clean-clone runs had passed
+with the same arrangement. The priorities are gone. The drawn blocks and
 the tests now run one after another in two queues beside the filter, so
 that at most two of them compete with the filter's runs, one queue on
 fewer than 6 cores, and after the filter on fewer than 3.
