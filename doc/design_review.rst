@@ -355,6 +355,62 @@ edge fell outside the gap and ctrl_slew read 5.7 ns, as the coarser time
 points cut through the edges. The whole-filter runs therefore stay at
 5e-4.
 
+``make review-tolerance`` now sets chgtol in every run and also prints the
+RMS difference of the output common mode from the reference, unfitted. It
+was run with the circuits of commit cde6925, seven runs side by side with
+no other run on the machine. The table below gives its figures. None of
+the runs had a clock fault.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver, reltol and chgtol
+     - CPU per ms
+     - Time points
+     - Difference, mV rms
+     - Common mode, mV rms
+   * - KLU, 1e-4, 1e-14 C
+     - 9.87 min
+     - 70213
+     - reference
+     - reference
+   * - KLU, 2e-4, 1e-14 C
+     - 8.60 min
+     - 55393
+     - 0.0016
+     - 0.0030
+   * - KLU, 5e-4, 1e-14 C
+     - 7.09 min
+     - 39233
+     - 0.0035
+     - 0.0053
+   * - KLU, 1e-3, 1e-14 C
+     - 5.89 min
+     - 29263
+     - 0.0143
+     - 0.0376
+   * - Sparse, 5e-4, 1e-14 C
+     - 9.26 min
+     - 39153
+     - 0.0034
+     - 0.0054
+   * - KLU, 5e-4, 1e-13 C
+     - 5.04 min
+     - 22175
+     - 0.0065
+     - 0.0366
+   * - KLU, 5e-4, 1e-12 C
+     - 2.50 min
+     - 9428
+     - 0.0045
+     - 0.8709
+
+A chgtol of 1e-12 C leaves the differential samples as close as reltol
+5e-4 does but moves the common mode by 0.87 mV, which the differential
+figure alone had hidden. Neither raised chgtol was taken (failure note 34).
+The whole-filter runs and the clock bench stay at KLU, reltol 5e-4 and the
+default chgtol of 1e-14 C.
+
 The rebuilt lpf_clkgen was first timed with ``make review-r5`` while its
 decks still held lpf_int5's schematic: 0.2 ms of the full-scale sine at tt,
 gear, reltol 5e-4 and KLU, one thread a run, against the same run with ideal
@@ -527,6 +583,12 @@ read 298.8 against 91.9 seconds, 3.25 times. The rebuild cut 2.6 % of the filter
 iterations. The clock bench at tt took 179,229 time points and 674,256
 iterations, 560 points a period, and the rebuilt generator met every clock
 row at the three corners and at the four crossings.
+
+``make review-r5`` on commit cde6925, the same netlists, with no other run
+on the machine, read 286.3 against
+79.2 CPU seconds a millisecond, 3.6 times, with 9,166 and 6,032 time
+points and 49,896 and 20,818 iterations, as above. The generator's cost at
+other solver settings is in failure note 34.
 
 3. Crossings
 ============

@@ -666,19 +666,104 @@ the points follow the truncation-error bound on the charges of each
 transition. A gate's edge is a curve that the integrator has to follow
 point by point, about 35 to 50 points for each of the seven transition
 events of a period, where a pulse source's ramp takes about 18 between its
-two breakpoints. Neither tolerance was changed, since both also bound the
-filter's own charges.
+two breakpoints. Neither tolerance was changed then, since both also bound
+the filter's own charges.
+
+The truncation-error bound of each charge is reltol times the larger of the
+charge and chgtol, so every charge below chgtol gets the same absolute
+bound. Raising chgtol was then measured in copies of the run folders of
+``make review-r5``, run by ngspice outside signoff (49,597 iterations with
+the generator against the 49,896 of signoff's run of the same deck), one
+thread a run, each pair side by side. The table below gives the pairs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - chgtol
+     - Generator, CPU per ms
+     - Ideal clocks, CPU per ms
+     - Ratio
+     - Generator, iterations
+     - Ideal clocks, iterations
+   * - 1e-14 C, as built
+     - 168.9 s
+     - 48.3 s
+     - 3.50
+     - 49,597
+     - 20,814
+   * - 1e-13 C
+     - 127.4 s
+     - 44.4 s
+     - 2.87
+     - 36,329
+     - 14,481
+   * - 1e-12 C
+     - 73.7 s
+     - 28.8 s
+     - 2.56
+     - 18,567
+     - 10,469
+
+Neither setting reaches 1.5 times. The benches were then run at one corner
+each in a copy of the project with chgtol at 1e-13 C in the harness and the
+clock bench. The reset bench ran from copies of its deck, one for each
+setting. The table below compares them with the continuous-integration run
+of commit afe9efa.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 1e-14 C, CI
+     - 1e-13 C
+     - 1e-12 C
+   * - release_cm at tt
+     - 1.617 mV
+     - 1.581 mV
+     - 3.385 mV
+   * - thd at tt
+     - -90.56 dBc
+     - -97.21 dBc
+     - not run
+   * - valid window after the rising edge at tt
+     - 2.933 us
+     - 2.243 us
+     - not run
+   * - ctrl_slew at ss_cold, at most 1.2 ns
+     - 0.927 ns
+     - 1.135 ns
+     - not run
+   * - offset of samples 1 and 2 at tt
+     - 0.482 and 0.209 mV
+     - 0.476 and 0.203 mV
+     - not run
+   * - chop_test at tt
+     - 1.0809
+     - 1.0812
+     - not run
+
+The reset bench read 1.619 mV at reltol 1e-4 and 1.615 mV at chgtol
+1e-15 C, so the built setting holds release_cm. At 1e-12 C the bound of a
+step, trtol times reltol times chgtol, is 3.5 fC, above the 2.4 fC that the
+share switches of lpf_cmfb release (note 21), and release_cm doubles. At
+1e-13 C the charges hold within 0.04 mV, but the coarser points cut through
+the edges: thd moves by 6.6 dB, the valid window by 0.69 us and ctrl_slew
+to within 0.07 ns of its limit. Neither setting was taken.
+
+The generator's devices alone were then timed by placing lpf_clkgen in the
+ideal-clock deck with its clk held low, so that nothing in it switches.
+Over three pairs side by side with the ideal-clock deck, both at 20,814 to
+20,821 iterations, the run took 1.23 to 1.33 times the CPU.
 
 The goal stays open in ``signoff/pending`` as clock_cost, after the
-generator's two rebuilds and the edits above. The remaining lever is fewer
-transition events a period, with the chopper's break and make inside the
-late event, but even the held divider, the largest cut above, left 2.05
-times the ideal-clock run's iterations, before the generator's devices add
-their share to each iteration. At 1.4 times the CPU an iteration, the goal
-leaves the generator 1.07 times the ideal-clock run's iterations. A
-generator of 60 MOS would cost about 1.16 times an iteration by the same
-count of devices and leave it 1.3 times, against the 2.05 of the held
-divider.
+generator's two rebuilds, the edits above and the two solver settings. The
+remaining lever is fewer transition events a period, with the chopper's
+break and make inside the late event, but even the held divider, the
+largest cut above, left 2.05 times the ideal-clock run's iterations. The
+static run leaves the generator's switching 1.13 to 1.22 times the
+ideal-clock run's iterations. A generator of 60 MOS would cost about 1.1
+times by the same count of devices and leave it about 1.35 times, against
+the 2.05 of the held divider.
 
 35. Production test reads 8 % high with lpf_int1 drawn
 ======================================================

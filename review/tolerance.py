@@ -16,11 +16,13 @@ CELLS   = ["cells/lpf_top.spice"]
 
 # name, options after the harness's own
 SETTINGS = [
-    ("klu_1e-4",    "klu reltol=1e-4"),
-    ("klu_2e-4",    "klu reltol=2e-4"),
-    ("klu_5e-4",    "klu reltol=5e-4"),
-    ("klu_1e-3",    "klu reltol=1e-3"),
-    ("sparse_5e-4", "sparse reltol=5e-4"),
+    ("klu_1e-4",              "klu    reltol=1e-4 chgtol=1e-14"),
+    ("klu_2e-4",              "klu    reltol=2e-4 chgtol=1e-14"),
+    ("klu_5e-4",              "klu    reltol=5e-4 chgtol=1e-14"),
+    ("klu_1e-3",              "klu    reltol=1e-3 chgtol=1e-14"),
+    ("sparse_5e-4",           "sparse reltol=5e-4 chgtol=1e-14"),
+    ("klu_5e-4_chgtol_1e-13", "klu    reltol=5e-4 chgtol=1e-13"),
+    ("klu_5e-4_chgtol_1e-12", "klu    reltol=5e-4 chgtol=1e-12"),
 ]
 REFERENCE = "klu_1e-4"
 
@@ -64,7 +66,8 @@ def run(folder, name, options):
         raise bench.BenchError(f"{deck.name} logged no analysis time or time points")
     times, columns = bench.read_wrdata(folder / f"{name}.dat", 5)
     samples = bench.ladder_samples(times, columns, PERIODS)
-    return {"output": samples[:, 0] - samples[:, 1], "cpu": float(cpu[-1]), "points": int(points[-1]),
+    return {"output": samples[:, 0] - samples[:, 1], "common": (samples[:, 0] + samples[:, 1]) / 2,
+            "cpu": float(cpu[-1]), "points": int(points[-1]),
             "faults": bench.clock_faults(times, *columns[:, 2:5].T)}
 
 
@@ -75,14 +78,18 @@ def main():
     results = {name: future.result() for name, future in futures.items()}
 
     simulated_ms = (bench.RELEASE + PERIODS * bench.PERIOD) * 1e3
-    reference = results[REFERENCE]["output"]
+    reference = results[REFERENCE]
     for name, result in results.items():
         label = name.replace("-", "m").replace(".", "p")
         print(f"cpu_min_per_ms_{label} = {result['cpu'] / 60 / simulated_ms:.2f}")
         print(f"timepoints_{label} = {result['points']}")
         print(f"clock_faults_{label} = {result['faults']}")
         if name != REFERENCE:
-            print(f"difference_mv_{label} = {compare.fitted_rms(reference, result['output']) * 1e3:.4f}")
+            print(f"difference_mv_{label} = {compare.fitted_rms(reference['output'], result['output']) * 1e3:.4f}")
+
+            # common mode unfitted, as it carries no signal
+            common = result["common"] - reference["common"]
+            print(f"common_difference_mv_{label} = {np.sqrt(np.mean(common ** 2)) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

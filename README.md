@@ -96,11 +96,12 @@ Two rows of the design stay open in `signoff/pending`, each after three
 recorded attempts. release_cm reads 1.62 to 2.21 mV against 1 mV (failure
 note 21), and the OTA's gain at full swing with ff devices at 1.7 V and
 70 C reads 56.8 dB against 60 dB (failure note 27). One goal of the plan
-stays open there too: whole-filter runs with lpf_clkgen cost 3.7 times the
-ideal-clock run against 1.5 (failure note 34). The same run took 23.9
-minutes on 8 cores, and the runs of f6a2c19 and afe9efa 24.98 and 24.8,
-within the plan's 25 (the design review, section 5). The response below was drawn by
-`doc/plots.py` from the same run.
+stays open there too: whole-filter runs with lpf_clkgen cost 3.6 times the
+ideal-clock run against 1.5 in `make review-r5` on commit cde6925 (failure
+note 34). The continuous-integration run of fa0d6ac took 23.9 minutes on
+8 cores, and the runs of f6a2c19 and afe9efa 24.98 and 24.8, within the
+plan's 25 (the design review, section 5). The response below was drawn by
+`doc/plots.py` from the run of fa0d6ac.
 
 ![Response](doc/response.png)
 
