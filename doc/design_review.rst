@@ -255,7 +255,8 @@ runs are design-review make targets outside it.
      - Timed clean-clone runs recorded in section 5 with their three
        longest runs: 25.8 minutes on commit dbecf78, then, with the drawn
        blocks queued beside the filter, 24.98 minutes on f6a2c19, 23.9
-       minutes on fa0d6ac and 24.8 minutes on afe9efa, met.
+       minutes on fa0d6ac, 24.8 minutes on afe9efa and 24.9 minutes on
+       ac1c4af, met.
    * - W4
      - Through d_cosim lpf_ctrl's cells draw nothing from vdd, so a standby
        row and a current table would miss its leakage.
@@ -787,6 +788,12 @@ three queued runs at or under 25 minutes, by 1.5 seconds to 1.1 minutes,
 ci_time has left ``signoff/pending``. The length still rests on the full-scale run,
 whose cost is the open clock_cost goal, so the next modes' runs will need
 that goal or more cores.
+
+The clean-clone run of commit ac1c4af, which changes only the tolerance
+review and the documents, took 24.9 minutes of wall time with the same
+verdicts and 235 tests passed. Its CPU minutes were not measured. Its
+full-scale run took 22.3 minutes, its twotone runs 16.3 to 16.9 minutes and
+its first four offset samples 9.0 to 10.2 minutes.
 
 6. Input common mode and clock duty
 ===================================
