@@ -3,6 +3,7 @@
 # chopoff.py   Production test pin with a known offset at int1
 # ---------------------------------------------------------------------------
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -67,9 +68,12 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     modes = bench.mode_list(coefficients)
+    states = (("a", 0.5), ("b", 1.5))
+    with ThreadPoolExecutor(max_workers=len(states)) as pool:
+        records = list(pool.map(lambda state: run(folder, *state, copy), states))
+
     ratios, frozen, faults = [], 1, 0
-    for state, assert_periods in (("a", 0.5), ("b", 1.5)):
-        times, columns = run(folder, state, assert_periods, copy)
+    for (state, assert_periods), (times, columns) in zip(states, records):
         faults += bench.clock_faults(times, columns[:, 4], columns[:, 2], columns[:, 3], chop_off=columns[:, 5])
         settle = bench.RELEASE + (assert_periods + 2) * bench.PERIOD
         after = times >= settle

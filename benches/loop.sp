@@ -3,6 +3,8 @@
 * loop.sp   Loop gain in transfer and hold networks
 * ---------------------------------------------------------------------------
 
+.options klu
+
 * ---------------------------------------------------------------------------
 * Capacitors per side in pF
 * ---------------------------------------------------------------------------
@@ -238,24 +240,17 @@ foreach net $networks
     let margin = 0
     let crossing = 0
     if magnitude[0] gt 1 and abs(phase[0]) lt 90
-      let margin = 999
-      let k = 1
-      while k lt count
-        if magnitude[k-1] ge 1 and magnitude[k] lt 1
-          let share = (magnitude[k-1]-1)/(magnitude[k-1]-magnitude[k])
-          let cross_phase = phase[k-1]+share*(phase[k]-phase[k-1])
-          let cross_margin = 180+cross_phase
-          if cross_margin lt margin
-            let margin = cross_margin
-          end
-          if crossing eq 0
-            let crossing = real(frequency[k-1])+share*real(frequency[k]-frequency[k-1])
-          end
-        end
-        let k = k+1
-      end
-      if crossing eq 0
-        let margin = 0
+      let last  = count-1
+      let upper = magnitude[0,last-1]
+      let lower = magnitude[1,last]
+      let down  = (upper ge 1)*(lower lt 1)
+      if vecmax(down) gt 0
+        * every fall through unity gain, interpolated
+        let share = (upper-1)/((upper-lower)*down+1-down)
+        let cross_phase = phase[0,last-1]+share*(phase[1,last]-phase[0,last-1])
+        let margin = vecmin(down*(180+cross_phase)+(1-down)*999)
+        let first = vecmin(vector(last)+1e9*(1-down))
+        let crossing = real(frequency[first])+share[first]*real(frequency[first+1]-frequency[first])
       end
     end
 
@@ -302,23 +297,16 @@ foreach net $replicas
   * Its dominant pole lies near 1 Hz, so at 10 Hz negative feedback already
   * reads about -85 degrees.
   if magnitude[0] gt 1 and phase[0] gt -135 and phase[0] lt 45
-    let margin = 999
-    let k = 1
-    while k lt count
-      if magnitude[k-1] ge 1 and magnitude[k] lt 1
-        let share = (magnitude[k-1]-1)/(magnitude[k-1]-magnitude[k])
-        let cross_margin = 180+phase[k-1]+share*(phase[k]-phase[k-1])
-        if cross_margin lt margin
-          let margin = cross_margin
-        end
-        if crossing eq 0
-          let crossing = real(frequency[k-1])+share*real(frequency[k]-frequency[k-1])
-        end
-      end
-      let k = k+1
-    end
-    if crossing eq 0
-      let margin = 0
+    let last  = count-1
+    let upper = magnitude[0,last-1]
+    let lower = magnitude[1,last]
+    let down  = (upper ge 1)*(lower lt 1)
+    if vecmax(down) gt 0
+      let share = (upper-1)/((upper-lower)*down+1-down)
+      let cross_phase = phase[0,last-1]+share*(phase[1,last]-phase[0,last-1])
+      let margin = vecmin(down*(180+cross_phase)+(1-down)*999)
+      let first = vecmin(vector(last)+1e9*(1-down))
+      let crossing = real(frequency[first])+share[first]*real(frequency[first+1]-frequency[first])
     end
   end
   let ugf = crossing/1e3

@@ -4,6 +4,7 @@
 import math
 import os
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -406,10 +407,15 @@ def two_tone(folder, parameters, coefficients, binary=None):
 def output_noise(folder, parameters, binary=None, seeds=NOISE_SEEDS, periods=NOISE_PERIODS):
     """In-band output noise in Vrms, the power mean of one record a seed,
     with the input at zero and the first NOISE_SETTLE periods dropped."""
-    powers = []
-    for seed in seeds:
-        samples = run(folder, parameters, [], periods + NOISE_SETTLE, seed=seed, name=f"noise_{seed}", binary=binary)
-        powers.append(inband_noise(samples[NOISE_SETTLE:]) ** 2)
+    binary = binary or compile_model(folder)
+
+    # The records are independent, so their runs go side by side
+    def record(seed):
+        return run(folder, parameters, [], periods + NOISE_SETTLE, seed=seed, name=f"noise_{seed}", binary=binary)
+
+    with ThreadPoolExecutor(max_workers=len(seeds)) as pool:
+        records = list(pool.map(record, seeds))
+    powers = [inband_noise(samples[NOISE_SETTLE:]) ** 2 for samples in records]
     return float(np.sqrt(np.mean(powers)))
 
 
