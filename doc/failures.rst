@@ -765,6 +765,66 @@ ideal-clock run's iterations. A generator of 60 MOS would cost about 1.1
 times by the same count of devices and leave it about 1.35 times, against
 the 2.05 of the held divider.
 
+A third round of edits then aimed at the separate switching instants. In
+the deck, the steps inside each clk-edge event fall to 20 to 80 ps, set by
+small gates that switch one after another (ck, the four flip-flop clock
+gates, the divider's master latch output about 3 ns after the late event,
+and the four sensing inverters of the chopper lines). The table below gives
+the main variants, each run from a copy of the run folder of ``make
+review-r5`` by ngspice outside signoff, one thread a run. Near-identical
+netlists move by about 1.5 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Generator
+     - Time points
+     - Rejected points
+     - Newton iterations
+   * - as built
+     - 9,171
+     - 3,474
+     - 49,597
+   * - flip-flops clocked by ph2e and ph2_n, the four clock gates removed
+     - 9,087
+     - 3,459
+     - 47,372
+   * - the same, chopper lines sensing each other directly
+     - 8,741
+     - 3,267
+     - 45,214
+   * - the same, lines gated by slow copies of the state instead
+     - 8,941
+     - 3,313
+     - 46,189
+   * - slow copies with 2.5 um long nfets, 2 um divider pass gates (G)
+     - 8,958
+     - 3,342
+     - 46,024
+   * - G with late_b from an RC of its own (F)
+     - 8,920
+     - 3,308
+     - 45,153
+   * - F with turn_b from an RC of its own as well
+     - 9,026
+     - 3,340
+     - 44,569
+
+Direct sensing left no break (0.01 ns). F met every clock row at tt,
+ss_cold, ff_hot and the four crossings (break 2.10 to 3.03 ns, ctrl_slew
+at most 1.079 ns, chop_faults 0), and read 45,565 iterations in ``make
+review-r5`` against 49,896. But its own late_b RC skews ph1 against ph1_n
+and ph2 against ph2_n by up to about 2 ns, and the reset bench at tt read
+release_cm 3.02 mV against 1.62 mV and reset_cm 4.48 mV against 3.62 mV.
+G keeps the reset bench (1.605 and 3.605 mV) and met every clock row at
+the three corners; it was not run at the crossings or in ``make
+review-r5``. Neither was taken. Clocked from the phase lines, the master
+opens at the same turn edge at which the slave closes, and in the deck at
+tt the master's node crosses 0.76 ns after ph2_n, where the built flip-flop
+never has both latches open. A 7 % cut of the iterations does not pay for
+that race. The last variant in the table, the only one past 10 %, opened
+the master 1.6 ns before the slave closed.
+
 35. Production test reads 8 % high with lpf_int1 drawn
 ======================================================
 
