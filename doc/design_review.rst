@@ -255,8 +255,8 @@ runs are design-review make targets outside it.
      - Timed clean-clone runs recorded in section 5 with their three
        longest runs: 25.8 minutes on commit dbecf78, then, with the drawn
        blocks queued beside the filter, 24.98 minutes on f6a2c19, 23.9
-       minutes on fa0d6ac, 24.8 minutes on afe9efa and 24.9 minutes on
-       ac1c4af, met.
+       minutes on fa0d6ac, 24.8 minutes on afe9efa, 24.9 minutes on
+       ac1c4af and 26.2 minutes on 110e4f1, open.
    * - W4
      - Through d_cosim lpf_ctrl's cells draw nothing from vdd, so a standby
        row and a current table would miss its leakage.
@@ -794,6 +794,28 @@ review and the documents, took 24.9 minutes of wall time with the same
 verdicts and 235 tests passed. Its CPU minutes were not measured. Its
 full-scale run took 22.3 minutes, its twotone runs 16.3 to 16.9 minutes and
 its first four offset samples 9.0 to 10.2 minutes.
+
+The loop bench then moved to KLU, with its crossings of unity gain found
+by vector operations instead of a loop over every frequency, and the
+model's four noise records and the two chopoff runs now go side by side.
+Each bench printed the same figures as in the run of ac1c4af (the loop
+bench at all three corners, the model and chopoff at tt). On a machine
+with little else running, ``make bench BENCH=loop`` took 24 seconds at tt,
+where the old deck took 46 seconds alone in ngspice, and ``make model``
+took 29 seconds, where one noise record alone takes about 10.5 seconds. The drawn blocks
+were then run on one core each, with the queues taking the next item as
+one ended. That clean-clone run, on the tree of commit b9ecf4f, took 31.8
+minutes and 202.4 CPU minutes (user and system). Every run was slower in
+it (fullscale 29.9 minutes, twotone 22.6 to 23.4, the first four offset
+samples 13.1 to 14.1), and lpf_int1's DRC alone took 292 seconds on its
+one core, so the queues went back as they were. The clean-clone run of
+commit 110e4f1 took 26.2 minutes and 174.6 CPU minutes with the same
+verdicts as before and 235 tests passed, and clock_faults read 0 in all
+14 whole-filter post logs. Its planted faults took 58 seconds against
+118 on ac1c4af, but its full-scale run took 24.4 minutes, its twotone
+runs 17.8 to 19.0 and its first four offset samples 9.4 to 10.2, with the
+same netlists and decks as ac1c4af. The spread between runs is larger
+than the margin, so ci_time is back in ``signoff/pending``.
 
 6. Input common mode and clock duty
 ===================================

@@ -100,7 +100,8 @@ stays open there too: whole-filter runs with lpf_clkgen cost 3.6 times the
 ideal-clock run against 1.5 in `make review-r5` on commit cde6925 (failure
 note 34). The continuous-integration run of fa0d6ac took 23.9 minutes on
 8 cores, and the runs of f6a2c19, afe9efa and ac1c4af 24.98, 24.8 and
-24.9, within the plan's 25 (the design review, section 5). The response below was drawn by
+24.9, within the plan's 25, but the run of 110e4f1 took 26.2, so ci_time
+stands in `signoff/pending` too (the design review, section 5). The response below was drawn by
 `doc/plots.py` from the run of fa0d6ac.
 
 ![Response](doc/response.png)
