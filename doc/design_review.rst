@@ -588,8 +588,11 @@ row at the three corners and at the four crossings.
 ``make review-r5`` on commit cde6925, the same netlists, with no other run
 on the machine, read 286.3 against
 79.2 CPU seconds a millisecond, 3.6 times, with 9,166 and 6,032 time
-points and 49,896 and 20,818 iterations, as above. The generator's cost at
-other solver settings is in failure note 34.
+points and 49,896 and 20,818 iterations, as above. On commit 045232a, with
+the same netlists and no other run on the machine, it read 285 against
+89.3 seconds, 3.2 times, with the same time points and iterations, so the
+ratio moves by about a tenth between runs of one netlist. The generator's
+cost at other solver settings is in failure note 34.
 
 3. Crossings
 ============
@@ -799,12 +802,13 @@ The loop bench then moved to KLU, with its crossings of unity gain found
 by vector operations instead of a loop over every frequency, and the
 model's four noise records and the two chopoff runs now go side by side.
 Each bench printed the same figures as in the run of ac1c4af (the loop
-bench at all three corners, the model and chopoff at tt). On a machine
-with little else running, ``make bench BENCH=loop`` took 24 seconds at tt,
-where the old deck took 46 seconds alone in ngspice, and ``make model``
-took 29 seconds, where one noise record alone takes about 10.5 seconds. The drawn blocks
-were then run on one core each, with the queues taking the next item as
-one ended. That clean-clone run, on the tree of commit b9ecf4f, took 31.8
+bench at all three corners, the model and chopoff at tt), except that the
+replica share loop at tt, which no row reads, moved in its fifth digit.
+On a machine with little else running, ``make bench BENCH=loop`` took 24
+seconds at tt, where the old deck took 46 seconds alone in ngspice, and
+``make model`` took 29 seconds, where one noise record alone takes about
+10.5 seconds. The drawn blocks were then run on one core each, with the
+queues taking the next item as one ended. That clean-clone run, on the tree of commit b9ecf4f, took 31.8
 minutes and 202.4 CPU minutes (user and system). Every run was slower in
 it (fullscale 29.9 minutes, twotone 22.6 to 23.4, the first four offset
 samples 13.1 to 14.1), and lpf_int1's DRC alone took 292 seconds on its
