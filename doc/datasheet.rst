@@ -88,7 +88,7 @@ The filter's ports are listed in the table below.
      - differential output, common mode vcmo (vdd/2), load 2 pF per side
    * - clk
      - input
-     - 128 kHz master clock, duty 45 % to 55 %, edges up to 20 ns
+     - 128 kHz master clock, duty 45 % to 55 %, 5 ns edges (section 3)
    * - rst_n
      - input
      - asynchronous reset, active low, released on the first rising clk
@@ -141,14 +141,21 @@ the latched mode to lpf_ctrl, so both act at one instant. ready falls with
 reset and with every change of the latched mode, and it is held low
 whenever chop_off differs from the latched mode, so a tester that changes
 the pin never reads a stale ready. lpf_ctrl takes clk and chop_off as
-lpf_clkgen has buffered them, because the pins' edges may be slower than
-its cells allow. It samples reset and the mode on the falling clk edge,
-half a period from their changes, and raises ready on the 240th falling
-edge, 239.5 periods after release or after the last change of the mode. The logic bench runs lpf_ctrl around the model with the least
-OTA gain that the design's rows allow and a 5 mV offset at int1, and holds
-ready low until the output is within 0.7 mV (0.1 % of the full-scale peak)
-of its settled value, after reset and after every change of chop_off,
-including pulses shorter than a period and a pin toggled every period.
+lpf_clkgen has buffered them, because its cells allow edges of 1.5 ns at
+most. Every bench drives clk with 5 ns edges, and the clock bench holds
+the buffered edges within the 1.2 ns that lpf_ctrl's timing constraints
+assume (the ctrl_slew row). With 20 ns edges at clk the buffered clk's
+edges exceed 1.2 ns, because lpf_clkgen passes clk through an RC and only
+two inverters.
+
+lpf_ctrl samples reset and the mode on the falling clk edge, half a period
+from their changes, and raises ready on the 240th falling edge, 239.5
+periods after release or after the last change of the mode. The logic bench
+runs lpf_ctrl around the model with the least OTA gain that the design's
+rows allow and a 5 mV offset at int1, and holds ready low until the output
+is within 0.7 mV (0.1 % of the full-scale peak) of its settled value, after
+reset and after every change of chop_off, including pulses shorter than a
+period and a pin toggled every period.
 
 4. Results
 ==========
@@ -199,14 +206,21 @@ share is not in these figures.
 
 .. include:: results_fullscale.rst
 
+The full-scale sine starts at zero phase on the release edge. Each THD
+figure, here and in section 4, has the ladder's decaying start-up modes
+fitted out of the window of the last 256 samples. A plain DFT of the same
+window reads the run's thd_plain_db, which is dominated by that start-up
+ringing and not by distortion.
+
 The chopper moves each OTA's offset to 64 kHz, half the clock, and at the
 output it appears as a tone whose sign alternates from one sample to the
 next. It is not part of the offset row, which averages whole chopper
 periods. The offset bench reads its amplitude from the last 64 samples of
 each mismatch sample at tt. The figures of the run of section 4 are given
-in the table below. The largest amplitude is about 50 dB below the
-full-scale peak of 0.7 V, and a stage that averages two consecutive samples
-removes the tone.
+in the table below. The largest amplitude of these six samples is about
+50 dB below the full-scale peak of 0.7 V. The amplitude follows mismatch
+and is larger in other samples. A stage that averages two consecutive
+samples removes the tone.
 
 .. include:: results_residue.rst
 
