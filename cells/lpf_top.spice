@@ -15,11 +15,12 @@ Xclock  clk rst_n chop_off ph1 ph1_n ph1e ph1e_n ph2 ph2_n ph2e ph2e_n
 * ---------------------------------------------------------------------------
 * lpf_ctrl runs as its synthesized netlist in Icarus (make ctrl), bridged at
 * its own pins. It takes clk and chop_off as lpf_clkgen has buffered them
-* (ck and chop), because the pins' edges, 5 ns in every bench, are beyond
-* the cells' 1.5 ns slew limit. The input bridges switch at half the supply with no band
-* between, so that a slow edge never hands the cells an unknown. ready is
-* driven from the bridge and not from vdd, so the supply meter leaves out
-* the logic's current, well under 1 uA at 128 kHz.
+* (ck and chop), because the pins' edges, 5 ns in the transistor benches,
+* are beyond the cells' 1.5 ns slew limit. The input bridges switch at half
+* the supply with no band between, so that a slow edge never hands the
+* cells an unknown. ready is driven from the bridge and not from vdd, so
+* the supply meter leaves out the logic's current, well under 1 uA at
+* 128 kHz.
 Actrl_in   [ck reset chop_mode chop] [ctrl_clk ctrl_reset ctrl_mode ctrl_pin] lpf_ctrl_in
 Actrl      [ctrl_clk ctrl_reset ctrl_mode ctrl_pin] [ctrl_ready] lpf_ctrl_logic
 Actrl_out  [ctrl_ready] [ready_drive] lpf_ctrl_out

@@ -142,11 +142,11 @@ reset and with every change of the latched mode, and it is held low
 whenever chop_off differs from the latched mode, so a tester that changes
 the pin never reads a stale ready. lpf_ctrl takes clk and chop_off as
 lpf_clkgen has buffered them, because its cells allow edges of 1.5 ns at
-most. Every bench drives clk with 5 ns edges, and the clock bench holds
-the buffered edges within the 1.2 ns that lpf_ctrl's timing constraints
-assume (the ctrl_slew row). With 20 ns edges at clk the buffered clk's
-edges exceed 1.2 ns, because lpf_clkgen passes clk through an RC and only
-two inverters.
+most. The clock bench and the whole-filter benches drive clk with 5 ns
+edges, and the clock bench holds the buffered edges within the 1.2 ns that
+lpf_ctrl's timing constraints assume (the ctrl_slew row). With 20 ns edges
+at clk the buffered clk's edges exceed 1.2 ns, because lpf_clkgen passes
+clk through an RC and only two inverters.
 
 lpf_ctrl samples reset and the mode on the falling clk edge, half a period
 from their changes, and raises ready on the 240th falling edge, 239.5
